@@ -1,0 +1,41 @@
+CELLS := pair_abba pair_cross mirror_1to2 mirror_2to3 ring_nmos ring_pmos
+
+PDK_ROOT ?= /opt/pdk
+KIT := $(PDK_ROOT)/ihp-sg13g2
+PYTHON ?= python3
+KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
+XSCHEM := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc \
+	--tcl 'set top_subckt 1; set undo_type memory'
+
+GDS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+SOURCES := $(wildcard bostart/*.py bostart/primitives/*.py)
+
+.PHONY: all gds netlists signoff test ring clean
+
+all: gds netlists
+
+gds: $(GDS)
+
+netlists: $(NETLISTS)
+
+build/gds/%.gds: bostart/cells/%.py $(SOURCES)
+	@mkdir -p $(@D)
+	$(KLAYOUT) -r bostart/build.py -rd cell=$* -rd out=$@
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd xschem && $(XSCHEM) -o ../$(@D) -N $*.spice $*.sch
+	@grep -q '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
+
+ring: gds
+	$(PYTHON) -m bostart.checks.ring $(GDS)
+
+signoff: gds netlists
+	signoff run signoff/ota.toml
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,263 @@
+"""Guard ring check: every NMOS gate inside a closed ptap ring, every PMOS gate inside a closed ntap ring.
+
+    python3 -m bostart.checks.ring FILE.gds [FILE.gds ...]
+
+A ptap is Activ covered by pSD outside NWell, an ntap is Activ inside NWell not covered by pSD; tap
+under GatPoly is not tap. A gate is GatPoly over Activ: NMOS outside NWell, PMOS inside. A guard ring
+is a tap polygon with a hole; it is closed only if its tap Activ is one loop, Metal1 over the band is
+a loop around the same hole, and every part of the band is within CONTACT_REACH_NM of a Cont inside
+the band. All geometry is in database units; polygons that touch only at a corner are not joined.
+
+Exit 0: every file passed. Exit 1: a file has a gap or an unguarded gate (each place is printed).
+Exit 2: a file could not be checked (missing, not GDS, unreadable, no single top cell, crash).
+"""
+
+import math
+import os
+import sys
+
+import klayout.db as db
+
+from bostart.kit import LAYERS, RULES
+
+NAME = "ring"
+CONTACT_REACH_NM = 600          # every part of a band lies within this of one of its contacts
+NEAR_NM = RULES["LU.b"]         # a tap farther than this from a gate is not "near" it
+GDS_MAGIC = b"\x00\x06\x00\x02"  # first record of a GDS stream: HEADER, 6 bytes long
+
+
+class CannotCheck(Exception):
+    """The file cannot be checked; exit 2."""
+
+
+def dbu_length(layout, nm, stricter):
+    """nm as a whole number of database units; off the grid, round towards the stricter side."""
+    units = nm / (layout.dbu * 1000)
+    nearest = round(units)
+    if abs(units - nearest) < 1e-9:
+        return int(nearest)
+    return math.floor(units) if stricter == "down" else math.ceil(units)
+
+
+def read_layout(path):
+    if not os.path.isfile(path):
+        raise CannotCheck("no such file")
+    with open(path, "rb") as stream:
+        head = stream.read(len(GDS_MAGIC))
+    if head != GDS_MAGIC:
+        raise CannotCheck("not a GDS file (no GDS header record)")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise CannotCheck(f"KLayout cannot read it: {str(error).strip()}") from None
+    tops = layout.top_cells()
+    if not tops:
+        raise CannotCheck("no top cell")
+    if len(tops) > 1:
+        names = ", ".join(sorted(cell.name for cell in tops))
+        raise CannotCheck(f"{len(tops)} top cells ({names}); the check wants exactly one")
+    return layout, tops[0]
+
+
+def flat(layout, top, name):
+    """The layer, flattened from the top cell and merged; corner-touching polygons stay apart."""
+    number, datatype = LAYERS[name]
+    index = layout.find_layer(number, datatype)
+    if index is None:
+        return db.Region()
+    return db.Region(top.begin_shapes_rec(index)).merged(True, 0)
+
+
+def merged(region):
+    return region.merged(True, 0)
+
+
+def polygons(region):
+    return [db.Region(polygon) for polygon in merged(region).each()]
+
+
+class Where:
+    def __init__(self, dbu):
+        self.dbu = dbu
+
+    def point(self, x, y):
+        return f"({x * self.dbu:.3f}, {y * self.dbu:.3f}) um"
+
+    def centre(self, region):
+        box = region.bbox()
+        return self.point((box.left + box.right) / 2, (box.bottom + box.top) / 2)
+
+    def span(self, region):
+        box = region.bbox()
+        return f"{self.point(box.left, box.bottom)} to {self.point(box.right, box.top)}"
+
+
+def min_thickness(component):
+    """Smallest width of a tap component, in dbu."""
+    box = component.bbox()
+    reach = max(box.width(), box.height()) + 1
+    pairs = component.width_check(reach, metrics=db.Metrics.Projection)
+    distances = [pair.distance() for pair in pairs.each()]
+    if not distances:
+        return min(box.width(), box.height())
+    return min(distances)
+
+
+def frame_of(component):
+    """The bounding box of a component minus that box shrunk by the component's band width."""
+    box = component.bbox()
+    width = min_thickness(component)
+    outer = db.Region(box)
+    return outer - outer.sized(-width)
+
+
+def distance(a, b):
+    """Smallest distance in dbu between the polygons of region a and of region b (0 if they meet)."""
+    if not (a & b).is_empty() or not a.inside(b).is_empty() or not b.inside(a).is_empty():
+        return 0.0
+    best = math.inf
+    edges_a = [edge for polygon in a.each() for edge in polygon.each_edge()]
+    edges_b = [edge for polygon in b.each() for edge in polygon.each_edge()]
+    for ea in edges_a:
+        for eb in edges_b:
+            for point, edge in ((ea.p1, eb), (ea.p2, eb), (eb.p1, ea), (eb.p2, ea)):
+                best = min(best, edge.euclidian_distance(point))
+    return best
+
+
+class Ring:
+    def __init__(self, kind, band, metal1, contacts, reach):
+        self.kind = kind
+        self.band = band
+        self.holes = merged(band.holes())
+        self.band_metal1 = merged(metal1 & band)
+        self.metal1_closed = self._metal1_around_hole()
+        own = contacts.inside(band)
+        self.bare = merged(band - own.sized(reach)) if not own.is_empty() else band.dup()
+        self.closed = self.metal1_closed and self.bare.is_empty()
+
+    def _metal1_around_hole(self):
+        """True if Metal1 over the band encloses every hole of the band."""
+        if self.band_metal1.is_empty():
+            return False
+        metal_holes = merged(self.band_metal1.holes())
+        return (self.holes - metal_holes).is_empty()
+
+
+def tap_layers(layout, top):
+    activ = flat(layout, top, "Activ")
+    gatpoly = flat(layout, top, "GatPoly")
+    psd = flat(layout, top, "pSD")
+    nwell = flat(layout, top, "NWell")
+    diffusion = activ - gatpoly
+    taps = {
+        "ptap": merged((diffusion & psd) - nwell),
+        "ntap": merged((diffusion & nwell) - psd),
+    }
+    gates = merged(gatpoly & activ)
+    gate_kinds = {
+        "NMOS": ("ptap", merged(gates - nwell)),
+        "PMOS": ("ntap", merged(gates & nwell)),
+    }
+    return taps, gate_kinds
+
+
+def check(path):
+    """Problems found in one file (list of text lines) and the summary for a pass."""
+    layout, top = read_layout(path)
+    where = Where(layout.dbu)
+    reach = dbu_length(layout, CONTACT_REACH_NM, "down")
+    near = dbu_length(layout, NEAR_NM, "up")
+    taps, gate_kinds = tap_layers(layout, top)
+    metal1 = flat(layout, top, "Metal1")
+    contacts = flat(layout, top, "Cont")
+
+    problems = []
+    rings = []
+    for kind, tap in taps.items():
+        for component in polygons(tap.with_holes(1, None)):
+            ring = Ring(kind, component, metal1, contacts, reach)
+            rings.append(ring)
+            if not ring.metal1_closed:
+                gaps = polygons((ring.band & frame_of(ring.band)) - metal1)
+                if not gaps:
+                    gaps = polygons(ring.band - ring.band_metal1)
+                for gap in gaps:
+                    problems.append(f"gap in {kind} ring on Metal1 near {where.centre(gap)}")
+                if not gaps:
+                    problems.append(f"{kind} ring around {where.centre(ring.band)} is not closed "
+                                    f"on Metal1 (gap not located)")
+            for stretch in polygons(ring.bare):
+                problems.append(f"no contacts on {kind} ring near {where.centre(stretch)} "
+                                f"(contact-free stretch {where.span(stretch)})")
+
+    gates_total = 0
+    for gate_kind, (kind, gates) in gate_kinds.items():
+        closed_holes = db.Region()
+        for ring in rings:
+            if ring.kind == kind and ring.closed:
+                closed_holes += ring.holes
+        gates_total += gates.count()
+        unguarded = gates.not_inside(closed_holes)
+        for gate in polygons(unguarded):
+            problems.extend(locate(where, kind, gate_kind, gate, taps[kind], rings, near))
+
+    closed = [ring for ring in rings if ring.closed]
+    if not rings:
+        problems.append("no guard ring (no ptap or ntap shape forms a closed loop)")
+    elif not closed and not problems:
+        problems.append("no closed guard ring")
+    summary = (f"{len(closed)} ring{'s' if len(closed) != 1 else ''} closed, "
+               f"{gates_total} gate{'s' if gates_total != 1 else ''} guarded")
+    return problems, summary
+
+
+def locate(where, kind, gate_kind, gate, tap, rings, near):
+    """Messages placing the gap that leaves this gate unguarded."""
+    around = [ring for ring in rings if ring.kind == kind and not gate.inside(ring.holes).is_empty()]
+    if around:
+        # its rings are loops on Activ; their Metal1 and contact faults are reported with the ring
+        return [f"{gate_kind} gate at {where.centre(gate)} is inside a {kind} ring that is not "
+                f"closed on Metal1 or lacks contacts"]
+    candidates = polygons(tap.interacting(gate.sized(near)))
+    scored = sorted(((distance(gate, c), i, c) for i, c in enumerate(candidates)), key=lambda t: t[:2])
+    scored = [entry for entry in scored if entry[0] <= near]
+    if not scored:
+        return [f"no {kind} ring around {gate_kind} gate at {where.centre(gate)}"]
+    component = scored[0][2]
+    gaps = polygons(frame_of(component) - component)
+    if not gaps:
+        return [f"no {kind} ring around {gate_kind} gate at {where.centre(gate)} (nearest {kind} "
+                f"at {where.centre(component)} does not enclose it)"]
+    return [f"gap in {kind} ring on Activ near {where.centre(gap)} (unguarded {gate_kind} gate at "
+            f"{where.centre(gate)})" for gap in gaps]
+
+
+def main(argv):
+    if not argv:
+        print(f"usage: python3 -m bostart.checks.{NAME} FILE.gds [FILE.gds ...]", file=sys.stderr)
+        return 2
+    worst = 0
+    for path in argv:
+        try:
+            problems, summary = check(path)
+        except CannotCheck as error:
+            print(f"{NAME}: {path}: cannot check: {error}", file=sys.stderr)
+            worst = 2
+            continue
+        except Exception as error:  # a crash is never a pass
+            print(f"{NAME}: {path}: check crashed: {type(error).__name__}: {error}", file=sys.stderr)
+            worst = 2
+            continue
+        if problems:
+            for problem in dict.fromkeys(problems):
+                print(f"{NAME}: {path}: {problem}")
+            worst = max(worst, 1)
+        else:
+            print(f"{NAME}: {path}: {summary}")
+    return worst
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

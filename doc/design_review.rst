@@ -1,0 +1,248 @@
+Design review
+=============
+
+The architecture plan of the OTA and its bias cell has been reviewed twice,
+both times before any sizing. The first review worked concrete cases in
+ngspice with the kit's models on stand-in sizings, because the plan had no
+sizes yet. Its figures are therefore estimates of the plan and not of our
+design. The plan was changed for every finding, and no limit of the
+specification was eased.
+
+The last column names the test or run that must cover each case. Where that
+test does not exist yet, the entry says so.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - R1
+     - Static CM accuracy had no budget. With a CMFB load returned to a rail,
+       the final CM error is the spread of the actuator's gate voltage divided
+       by the network gain. It came to +23 mV at tt and 1.08 V, +56 mV at
+       ss_hot_low and -37 mV at ff_hot_high, and regulation was lost at
+       ss_cold_low. A settle figure exists only if the error ends inside 1 mV.
+     - high
+     - Static CM error budget of 0.5 mV at every corner. Each load returns to
+       a replica of its actuator, and the network's balance current is
+       cancelled at the load. The sizing study proves the scheme per corner.
+     - ``vref_sweep`` at vref 0.6 V at all seven corners against 0.5 mV in
+       the sizing tests, and ``wake`` at all corners. Not built yet.
+   * - R2
+     - At 1.08 V and -40 C the p-network is starved at vref 0.6 V. Vref plus
+       VSG (0.44 to 0.49 V) plus the tail's saturation voltage (at least
+       80 mV) is more than the supply, and the PMOS tail carries only 3.4 of
+       its 10 uA at ss_cold_low.
+     - high
+     - The n-network holds the balance alone where the p-network is starved.
+       Each network must hold it alone over its own range, and both must agree
+       where they overlap. The sizing code writes one headroom inequality per
+       branch and corner.
+     - Sizing test of every headroom inequality at the four extreme corners,
+       and an operating-point check that each active CMFB tail is saturated.
+       Not built yet.
+   * - R3
+     - Wake from 0 V was slew-limited by the PMOS branch current (about
+       30 uA, 18 uA at ss_cold_low) into about 0.64 pF. That gave 13 to 22 ns
+       of slewing plus 9 to 13 ns of linear settling, over 20 ns even at tt.
+       The budget had assumed 40 uA and left out the output's own capacitance.
+     - high
+     - The p-network drives a CM-controlled section of the PMOS folding
+       sources, so pull-up no longer depends on the branch current. CM
+       slewing budget of 45 uA per output each way at ss_cold_low with the
+       real load. CM loop of at least 120 MHz at 60 deg.
+     - ``wake`` from 0 V and from vdd at ss_cold_low and tt, schematic level
+       before layout, and a hand slew check per corner in the sizing tests.
+       Not built yet.
+   * - R4
+     - Bias lines parked at their off rail while ``en`` is low recharge from a
+       5 to 8 uA diode and reach 99 % only after 25 to 39 ns. The folding
+       sources are not up inside the 20 ns window.
+     - high
+     - Gate lines stay tied to the running bias cell. ``en`` cuts current with
+       series switches in the source legs and parks only high-impedance nodes.
+     - ``wake`` from full power-down with the real bias cell, woken 200 ns
+       before ``en``. Not built yet.
+   * - R5
+     - A constant-gm reference moves its current to 1.52 to 1.55 times tt at
+       ff_hot_high and 0.61 times at ss_cold_low. The planned 300 uA at tt
+       becomes about 460 uA, over the 400 uA row, and slewing at ss_cold_low
+       gets slower.
+     - high
+     - Supply budget of 260 uA at tt and 380 uA at ff_hot_high, with slewing
+       budgeted at ss_cold_low. The sizing code computes the ratio of every
+       bias current over the corners, and the reference may give up constant
+       gm for a flatter current.
+     - ``supply`` at ff_hot_high and a bias-current ratio test in the sizing
+       tests. Not built yet.
+   * - R6
+     - Mismatch in the CMFB pairs. Sensing devices of 1 to 2 um\ :sup:`2`
+       give a CM error sigma of 1.4 to 2.3 mV, and 23 of 40 seeds end outside
+       1 mV. Devices large enough for 0.35 mV add 0.4 to 0.65 pF per output
+       and pull the unity-gain frequency down to 100 to 125 MHz.
+     - high
+     - The 40-seed settle rows stay in the locked limits as stretch rows with
+       the absolute band, and the binding ``cm_pm_mc`` row stays. The budgets
+       count the sensing devices' gate load, which sets the input gm at
+       1.0 mS.
+     - ``settle_from_low_mc`` and ``settle_from_high_mc`` printed on every CI
+       run, and a 40-seed CMFB offset run in the sizing study. Not built yet.
+   * - R7
+     - The gain budget was set at ff_hot_high, but ss_hot_low is the worst
+       corner. A plain cascode that keeps 150 MHz and 60 deg gives 48 to
+       56 dB there. The fallback boosted the NMOS cascodes, which stays under
+       60 dB, while boosting the PMOS cascodes gives 63 to 67 dB.
+     - high
+     - PMOS cascodes are gain-boosted from the start, and the NMOS cascodes
+       too if the margin is under 3 dB. Gain budget of 63 dB at ss_hot_low.
+     - ``dm_loop`` at all seven corners from the sizing, schematic level
+       before layout. Not built yet.
+   * - R8
+     - A dead start-up passed every binding row. A DC operating point finds
+       the running state with no start-up branch at all, while a transient
+       from power-down stays at zero current at six of seven corners. Also,
+       ngspice only warns when an initial condition names a missing node, so
+       a renamed output gives a short and false settle time.
+     - high
+     - ``wake`` starts from full power-down and wakes the bias cell 200 ns
+       before ``en``. Bench switches hold the outputs at the preset, and the
+       runner fails the run unless both are within 10 mV of it at the edge. A
+       planted patch removes the start-up branch and must fail the settle rows.
+     - Fault ``startup_removed``, and a runner test with a renamed output
+       node that must fail. Not built yet.
+   * - R9
+     - The CMFB polarity was not written down. One reading of the plan, with
+       the sensing drains on the correction net, latches (the output ran from
+       0.601 V to 0.05 V).
+     - high
+     - Polarity written for both networks. The reference drains feed the
+       loads and the sensing drains go to the opposite rail.
+     - ``cm_loop`` sign check (negative feedback at DC) in the runner tests,
+       and ``wake`` from both rails. Not built yet.
+   * - R10
+     - CI had no time budget. About 68 wake transients at 20 to 60 s each on
+       an RC-extracted netlist, plus DRC, LVS, extraction and the faults, can
+       run past 60 minutes on 2 cores.
+     - medium
+     - Both presets go in one deck per sample, ending 60 ns after the edge.
+       The first full signoff run is timed, and CI is held under 30 minutes
+       on 8 cores.
+     - CI run time recorded in each closing note. Not built yet.
+   * - R11
+     - A single finger wider than about 12 um is mis-modelled. A 43 um PMOS
+       with ng=1 gave 2.4 uA where ng=5 gave 83 uA at the same bias.
+     - medium
+     - Every finger at most 10 um, in the gm/ID sweeps and in the generators.
+     - ``tests/test_kit.py`` refuses a finger over 10 um in the generators.
+       The same limit in the gm/ID sweeps is not built yet.
+   * - R12
+     - The planted fault with the CMFB tails at a tenth proves nothing while
+       the settle rows fail anyway.
+     - medium
+     - A fault entry is added with the part it tests, once the rows it must
+       break pass.
+     - Fault ``cmfb_tenth``, added together with the passing wake rows. Not
+       built yet.
+   * - R13
+     - DC offset. With a 20/0.3 input pair, 20 closed-loop seeds gave a sigma
+       of 2.65 mV (2.25 mV from the pair alone) against the 2 mV row.
+     - medium
+     - DC offset budget of 1.5 mV sigma, which sets the input pair's area.
+     - ``offset_sigma`` printed on every CI run. Not built yet.
+
+The first review found no fault in three places. The NMOS input pair has
+headroom at vicm 0.6 V at ss_cold_low (VGS of 0.38 V at 50 uA for 20/0.5,
+which leaves 0.22 V for the tail). The differential Tian probe in the ideal
+balun is sound. Power-down current stays under 50 nA when every path from vdd
+to vss holds an off device. Two points were left open: how Magic names the
+gate sub-nodes of a split net in the RC-extracted netlist, which the CM-loop
+break depends on, and the three layout faults.
+
+Second review
+-------------
+
+The second review read the plan as fixed after the first one. Each of its four
+cases holds for the plan as read, and the figures are hand estimates.
+Nothing was simulated for them, because the OTA, the bias cell and their
+benches are not built yet. The fixes are written as rules in the OTA design
+description, section Design rules.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 24 15 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - S1
+     - No bench applies an output signal, so every figure is taken with
+       outp = outn. Take vref 0.6 V with the outputs at 0.9 V and 0.3 V and
+       the CMFB pairs at 0.1 V overdrive, which steer fully at about 0.14 V.
+       In the n-network one reference device then carries nothing and the
+       other carries the whole tail. Their sum stays at the balance value when
+       both outputs move by 50 mV, so the CM loop gain is close to zero and
+       the common mode can drift by about 160 mV. The p-network saturates in
+       the same way, and the low overdrive that the CMFB offset budget favours
+       makes it worse.
+     - high
+     - State the output swing. Size or linearise the sensing pairs so that
+       both networks keep their CM gain over that swing.
+     - A bench that sweeps outp - outn over the stated swing at every corner
+       and checks the CM error and the CM-loop phase margin. Not built yet.
+     - Not built yet. The rule is in the OTA design description, and the
+       case is on the pending list as ``ota:review_s1``.
+   * - S2
+     - Only the first wake from a settled power-down is exercised. The benches
+       start from a DC operating point with ``en_bias`` low, which stands for
+       an infinitely long off time. Take wake, run, ``en_bias`` low for
+       10 us, then ``en_bias`` high. A start-up node that only leakage resets
+       (50 fF, 0.5 V and 0.3 nA give about 80 us) can still hold the start-up
+       branch off while the core's gate lines have discharged, so the core
+       stays near zero current.
+     - high
+     - ``en_bias`` low resets the start-up nodes actively. The shortest off
+       time is stated with the design.
+     - ``wake`` extended with a run, an off time at the stated shortest, and
+       a second wake, reporting the worse of the two settling times. Not built
+       yet.
+     - Not built yet. The rule is in the OTA design description, and the
+       case is on the pending list as ``ota:review_s2``.
+   * - S3
+     - A fixed cancelling current drives the PMOS CM section fully on when the
+       p-network has no headroom (ss_cold_low, vref 0.6 V). The cancelling
+       source still draws the whole balance current through the load, so
+       ``cmc_p`` sits I times R below the replica, and the n-network must sink
+       the excess. At 20 uA and 0.5 mS of sink gm, ``cmc_n`` has to move by
+       40 mV, which is a CM error of 6 to 20 mV at a network gain of 2 to 7,
+       against the 0.5 mV budget.
+     - high
+     - Derive each cancelling current from a scaled replica of its own
+       network (tail and switch included, gates at vref), so that it falls
+       with the real reference current. Count its supply current.
+     - ``vref_sweep`` at ss_cold_low with the CM error against 0.5 mV, and
+       the sizing test of the cancelling currents. Not built yet.
+     - Not built yet. The rule is in the OTA design description, and the
+       case is on the pending list as ``ota:review_s3``.
+   * - S4
+     - Both networks can be starved at a vref between the sweep points
+       (0.35, 0.45, 0.6, 0.75 and 0.85 V). At ss_cold_low the p-network works
+       only up to about 0.49 V, while an n-network sized to work at 0.6 V
+       needs 0.56 V (VGS plus the tail's saturation voltage). A vref of about
+       0.52 V is then held by neither network, and no sweep point sees it.
+     - medium
+     - A sizing inequality at every corner requires the p-network's highest
+       working vref to exceed the n-network's lowest.
+     - The sizing inequality, and a CM-error check in 25 mV steps of vref
+       from 0.35 to 0.85 V. Not built yet.
+     - Not built yet. The rule is in the OTA design description, and the
+       case is on the pending list as ``ota:review_s4``.
