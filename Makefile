@@ -5,7 +5,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 PYTHON ?= python3
 KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
 XSCHEM := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc \
-	--tcl 'set top_subckt 1; set undo_type memory'
+	--tcl 'set top_is_subckt 1; set undo_type memory'
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)

@@ -5,11 +5,11 @@ The architecture plan of the OTA and its bias cell has been reviewed twice,
 both times before any sizing. The first review worked concrete cases in
 ngspice with the kit's models on stand-in sizings, because the plan had no
 sizes yet. Its figures are therefore estimates of the plan and not of our
-design. The plan was changed for every finding, and no limit of the
+design. The plan was changed for each of its findings, and no limit of the
 specification was eased.
 
-The last column names the test or run that must cover each case. Where that
-test does not exist yet, the entry says so.
+Each row names the test or run that must cover the case, and marks it not
+built yet where that test does not exist.
 
 First review
 ------------
@@ -90,8 +90,8 @@ First review
      - high
      - The 40-seed settle rows stay in the locked limits as stretch rows with
        the absolute band, and the binding ``cm_pm_mc`` row stays. The budgets
-       count the sensing devices' gate load, which sets the input gm at
-       1.0 mS.
+       count the sensing devices' gate load, and the input gm budget of
+       1.0 mS includes it.
      - ``settle_from_low_mc`` and ``settle_from_high_mc`` printed on every CI
        run, and a 40-seed CMFB offset run in the sizing study. Not built yet.
    * - R7

@@ -50,7 +50,11 @@ def guardring(cell, kind, inner):
     if inner.width() < BAND or inner.height() < BAND:
         raise kit.KitError(f"guard ring around {inner} is too small")
     outer = inner.enlarged(BAND)
-    ring = db.Region(outer) - db.Region(inner)
+    bands = sides(outer)
+    ring = db.Region()
+    for band in bands:
+        ring.insert(band)
+    ring.merge()
     layout = cell.layout()
     cell.shapes(kit.layer(layout, "Activ")).insert(ring)
     cell.shapes(kit.layer(layout, "Metal1")).insert(ring)
@@ -63,7 +67,7 @@ def guardring(cell, kind, inner):
 
     half = route.CONT // 2
     space = route.CONT_SPACE
-    for index, band in enumerate(sides(outer)):
+    for index, band in enumerate(bands):
         across = (band.bottom + band.top) // 2 if index < 2 else (band.left + band.right) // 2
         if index < 2:
             places = route.cut_positions(band.left, band.right, route.CONT, space, kit.RULES["Cnt.c"])

@@ -1,0 +1,312 @@
+OTA and bias cell
+=================
+
+The ``ota`` cell is a fully differential folded-cascode OTA on the SG13G2
+1.2 V devices, with the rail-to-rail continuous-time CMFB of the rail-to-rail
+CMFB paper (Section IV) and a dedicated bias cell. It must wake from
+power-down with both outputs at either rail and bring the output common mode
+within 1 mV of vref in 20 ns, with 0.5 pF on each output. This note describes
+the design as the architecture plan sets it, before sizing. The OTA, the bias
+cell and their benches are not built yet.
+
+Amplifier
+---------
+
+An NMOS input pair folds into PMOS current sources. Above each output sits a
+PMOS cascode, and below it an NMOS cascode on an NMOS current sink. Because
+the pair folds, the input common mode can stay at 0.6 V while the outputs
+swing around vref. All devices are ``sg13_lv_nmos`` and ``sg13_lv_pmos``.
+
+A plain folded cascode does not reach 60 dB at ss_hot_low (1.08 V, 85 C).
+``sg13_lv_nmos`` only gets to a gm/gds of 14 to 28 at any length, and just
+0.48 V is left there for the PMOS source and cascode, which gives 48 to 56 dB.
+We therefore gain-boost the PMOS cascodes from the start, with one small
+single-ended boost amplifier per side referenced to a bias from the bias cell.
+That gives 63 to 67 dB in the plan's study, whereas boosting only the NMOS
+side stays under 60 dB. The NMOS cascodes get boosted too if the sizing shows
+less than 3 dB of margin at ss_hot_low.
+
+The boost amplifier's unity-gain frequency is placed above the main
+amplifier's and below the folding-node pole, to keep its pole-zero doublet out
+of the settling. Note that the PMOS-side boost amplifier senses a node near
+vdd - 0.2 V but must drive the cascode gate down to about 0.4 V at
+ss_cold_low. A five-transistor amplifier with an NMOS input cannot do that,
+because its output stops about 0.1 V above its tail node (near 0.5 V). The
+sizing picks a stage that can, such as a folded or level-shifted input, and
+proves it at ss_cold_low and ff_hot_high.
+
+Common-mode feedback
+--------------------
+
+Two complementary networks compare each output with vref, as in the paper's
+circuit. Each network has one sensing pair per output (gate on the output)
+and one reference pair per output (gate on vref), and drives a separate
+actuator through a separate rppd load resistor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 14 22 20 20
+
+   * - Network
+     - Devices and tail
+     - Load node
+     - Actuator
+     - Sensing drains
+     - Takes over when
+   * - n
+     - NMOS
+     - ``cmc_n``
+     - gates of the NMOS sinks
+     - vdd
+     - output common mode is high
+   * - p
+     - PMOS
+     - ``cmc_p``
+     - gates of a CM-controlled section of the PMOS folding sources
+     - vss
+     - output common mode is low
+
+The reference drains feed the load, and the sensing drains go to the opposite
+rail. As an example, take the n-network with the output common mode rising.
+The sensing devices take more of their tails, the reference current falls,
+``cmc_n`` rises and the sinks pull the outputs back down. In the p-network a
+falling common mode lowers the reference current, ``cmc_p`` falls and the CM
+section of the PMOS sources pushes more current into the outputs. Because that
+section is driven directly, the pull-up current with both outputs at 0 V is
+set by the section and not by the branch current.
+
+No diode-connected device sits between a sensing drain and the gates it
+drives. This is the point of the paper's circuit, since the diode and its pole
+leave the CM loop. The paper's stabilising devices (M9 and M10) become our
+compensation of the CM loop, sized in the sizing code.
+
+Replica loads
+~~~~~~~~~~~~~
+
+The static error of this loop is the actuator's gate voltage minus the load
+voltage at zero error, divided by the network gain. A resistive load that
+keeps the loop stable gives a gain of only 2 to 7, and the actuator's gate
+voltage moves by about 115 mV between ff_hot_high and ss_cold_low. A load
+returned to a rail would leave tens of mV against the 1 mV band.
+
+We return each load to a replica node instead. The replica is a
+diode-connected copy of the actuator, fed from the branch mirror, and the
+network's balance current is cancelled at the load. At zero error no current
+flows in the load, so ``cmc_n`` or ``cmc_p`` sits at the replica's voltage,
+which follows the actuator over the corners. The replica and the cancelling
+source are bias devices outside the correction path.
+
+Sharing the vref range
+~~~~~~~~~~~~~~~~~~~~~~
+
+Each network only works while its tail has headroom. At ss_cold_low (1.08 V,
+-40 C) the p-network has none at vref 0.6 V, because vref plus VSG plus the
+tail's saturation voltage comes to about 1.19 V. The n-network alone holds the
+balance there. At the ends of the vref range only one network runs (the
+p-network at 0.35 V and the n-network at 0.85 V). Each network must hold the
+common mode within budget alone over its range, and where both run, their
+balance points must agree within the same budget.
+
+Enable
+------
+
+One enable, ``en``, gates the OTA, the boost amplifiers and the CMFB. It cuts
+their current with series switches in the source legs of the tail, the
+folding sources, the sinks and the CMFB tails, and parks only high-impedance
+internal nodes. The gate lines of the current sources stay tied to the running
+bias cell while ``en`` is low. A gate line parked at its rail would take 10 to
+40 ns to recharge from a 5 to 8 uA diode, which uses up the whole settling
+window.
+
+The inverse of ``en`` is made inside the block from transistors we draw. Each
+path from vdd to vss holds an off transistor when its enable is low, and a
+PMOS where the path is long, because an off NMOS leaks 0.3 to 0.5 nA/um at tt.
+
+Bias cell
+---------
+
+The bias cell sits beside the OTA inside the ``ota`` cell, in separate guard
+rings. It is a self-biased reference with an rppd resistor, built from the
+same cascode mirror primitive, and it delivers the tail, source, sink, cascode
+and boost biases, the CMFB tail biases and the replica feeds. A start-up
+branch lifts the core out of its zero-current state at every corner and is
+off once the core runs.
+
+``en_bias`` powers the bias cell down independently of ``en``, so a readout
+can wake the bias cell first and the OTA after it. The wake bench follows
+that sequence. Waking both from one edge within 20 ns is a harder goal of
+ours, which is measured and printed but not signed off.
+
+A plain constant-gm reference moves its current to 1.52 to 1.55 times tt at
+ff_hot_high (bcs resistor, 85 C, 1.32 V) and to 0.61 times at ss_cold_low.
+Supply current is budgeted at the high end and slewing at the low end. The
+sizing code computes the ratio of every bias current over the seven corners,
+and the bias cell may give up constant gm for a flatter current where that
+closes the budgets.
+
+Cells and ports
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Cell
+     - Contents
+     - Ports
+   * - ``ota``
+     - OTA, CMFB and one instance of ``bias``, laid out whole
+     - vdd vss inp inn outp outn vref en en_bias
+   * - ``bias``
+     - bias cell
+     - vdd vss en_bias, and one port per bias line
+   * - primitive test cells
+     - one instance of each primitive, at two sizes
+     - the devices' terminals
+
+Each cell has an xschem schematic, a generator and a GDS, all built by make.
+
+.. list-table:: Ports of ``ota``
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd
+     - supply
+     - 1.08 to 1.32 V across the corners
+   * - vss
+     - supply
+     - ground
+   * - inp, inn
+     - input
+     - differential input, common mode 0.6 V in the benches
+   * - outp, outn
+     - output
+     - differential output, common mode held at vref
+   * - vref
+     - input
+     - output common-mode reference, 0.35 to 0.85 V
+   * - en
+     - input
+     - OTA, boost amplifiers and CMFB run when high
+   * - en_bias
+     - input
+     - bias cell runs when high
+
+Design rules
+------------
+
+The rules below are requirements on a design that is not built yet. The
+sizing, the schematics and the benches must meet them before any layout of
+the OTA, and each one names the review case it comes from (see the design
+review, sections First review and Second review).
+
+Budgets
+~~~~~~~
+
+The sizing code recomputes these budgets and must show margin at the worst
+corner. Each output carries 0.5 pF, about 0.14 pF of junctions and wiring,
+and the gates of the CMFB sensing devices, and the budgets count that total
+(R3, R6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Budget
+   * - DC gain, hand analysis
+     - at least 63 dB at ss_hot_low (R7)
+   * - input pair gm
+     - at least 1.0 mS per side at ss_hot_low
+   * - static CM error
+     - at most 0.5 mV at every corner, without mismatch (R1)
+   * - CM slewing
+     - at least 45 uA per output in each direction at ss_cold_low (R3)
+   * - CM loop
+     - unity-gain frequency at least 120 MHz, phase margin at least 60 deg
+       (R3)
+   * - supply current
+     - at most 260 uA at tt and 380 uA at ff_hot_high (R5)
+   * - power-down current
+     - at most 30 nA at tt
+   * - CMFB offset
+     - sigma at most 0.35 mV (R6)
+   * - DC offset
+     - sigma at most 1.5 mV, which sets the input pair's area (R13)
+
+Devices
+~~~~~~~
+
+- Every finger is at most 10 um wide, in the gm/ID sweeps and in the
+  generators. The kit's model mis-predicts wider single fingers (a 43 um PMOS
+  with ng=1 gave 2.4 uA where ng=5 gave 83 uA at the same bias). The
+  generators already refuse a wider finger (R11).
+- The PMOS cascodes are boosted, and the NMOS cascodes too when the gain
+  margin at ss_hot_low is under 3 dB (R7).
+
+CMFB
+~~~~
+
+- The reference drains feed the loads and the sensing drains go to the
+  opposite rail. The other reading, with the sensing drains on the correction
+  net, is positive feedback and latches (R9).
+- The sizing code writes one headroom inequality per branch and corner for
+  both networks, and the operating point shows each active CMFB tail in
+  saturation (R2).
+- At each corner, the highest vref at which the p-network works must exceed
+  the lowest vref at which the n-network works, written as one more sizing
+  inequality. The five sweep points can miss a gap between the two ranges. At
+  ss_cold_low, for example, the p-network works up to about 0.49 V, and an
+  n-network sized only for 0.6 V needs 0.56 V, so a vref near 0.52 V is held
+  by neither (S4).
+- The CM error is checked in 25 mV steps of vref from 0.35 to 0.85 V at
+  all seven corners, against the 3 mV of the specification's ``cm_error`` row
+  (S4).
+- Each cancelling current is taken from a scaled replica of its own network,
+  tail and switch included, with its gates at vref. It then collapses together
+  with the real reference current when the network runs out of headroom. A
+  fixed source keeps drawing the full balance current through the load, which
+  at ss_cold_low and vref 0.6 V drives the PMOS CM section fully on and leaves
+  6 to 20 mV of CM error. The replicas' supply current counts in the supply
+  budget (S3).
+- The output swing is stated as a number with the sizing. The sensing pairs
+  are sized or linearised so that both networks keep their CM gain over that
+  swing. Note that with 0.1 V of overdrive a pair steers fully at about 0.14 V
+  of difference, so with each output 0.3 V from vref the reference currents
+  stop responding to the common mode. A low overdrive, which the CMFB offset
+  budget favours, makes this worse. The output swing in the paper's Section
+  IV, expression (10), is the range the outputs may cover, not the
+  difference over which the CMFB keeps its gain (S1).
+
+Enable and start-up
+~~~~~~~~~~~~~~~~~~~
+
+- The gate lines of the current sources stay biased from the running bias cell
+  while ``en`` is low, and ``en`` only switches the source legs (R4).
+- The start-up branch is proven by a transient from power-down. A DC operating
+  point finds the running state even with no start-up branch, so it proves
+  nothing (R8).
+- ``en_bias`` low resets the start-up nodes actively. Leakage alone is far too
+  slow (a 50 fF node at 0.5 V with 0.3 nA takes about 80 us), and a start-up
+  that is still held off after a short off time leaves the core at zero
+  current on the next wake. The shortest off time is stated with the design
+  (S2).
+
+Benches
+~~~~~~~
+
+- ``wake`` starts from full power-down and raises ``en_bias`` 200 ns before
+  ``en``. Bench switches hold the outputs at the preset rail, and the runner
+  fails the run unless both outputs are within 10 mV of the preset at the
+  ``en`` edge (R8).
+- ``wake`` goes on to run, lowers ``en_bias`` for the stated shortest off
+  time, raises it again and wakes a second time. It reports the worse of the
+  two settling times (S2).
+- A differential-swing bench sweeps outp - outn over the stated swing at every
+  corner and checks the CM error and the CM-loop phase margin against the
+  same bounds as at zero difference (S1).
+- ``cm_loop`` checks the sign of the CM loop (negative feedback at DC), and
+  ``wake`` runs from both rails (R9).
