@@ -11,7 +11,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard bostart/*.py bostart/primitives/*.py)
 
-.PHONY: all gds netlists signoff test ring clean
+.PHONY: all setup gds netlists signoff test ring clean
 
 all: gds netlists
 
@@ -31,10 +31,17 @@ build/netlist/%.spice: xschem/%.sch
 ring: gds
 	$(PYTHON) -m bostart.checks.ring $(GDS)
 
-signoff: gds netlists
+setup: build/.setup
+
+build/.setup: requirements.txt
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@touch $@
+
+signoff: build/.setup gds netlists
 	signoff run signoff/ota.toml
 
-test:
+test: build/.setup
 	$(PYTHON) -m pytest -q tests
 
 clean:

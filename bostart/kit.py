@@ -87,7 +87,7 @@ MINIMUM = {
     "nmos": {"w": 150, "l": 130},
     "pmos": {"w": 150, "l": 130},
     "ptap1": {"w": 300, "l": 300},
-    "ntap1": {"w": 300, "l": 300},
+    "ntap1": {"w": 1000, "l": 1000},  # the PCell draws nBuLay, rule NBL.a
     "rppd": {"w": 500, "l": 500},
 }
 
@@ -110,7 +110,7 @@ def layer(layout, name):
     return layout.layer(number, datatype)
 
 
-_LENGTH = re.compile(r"^\s*([0-9]*\.?[0-9]+)\s*([munp]?)\s*$")
+_LENGTH = re.compile(r"^\s*([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*([munp]?)\s*$")
 _SCALE_NM = {"m": 1e6, "u": 1e3, "n": 1.0, "p": 1e-3}
 
 

@@ -1,0 +1,48 @@
+# bostart
+
+bostart draws SG13G2 1.2 V analog layout as code. It is a Python library that places the IHP kit's SG13_dev PCells with KLayout and straps them with its own wires, vias and guard rings. On it we are building a fully differential folded-cascode OTA with a rail-to-rail CMFB, and the bias cell that feeds it, for duty-cycled switched-capacitor readouts (doc/ota.rst).
+
+Today the library core and its three layout primitives are in place, each proven through DRC, LVS and RC extraction on its own test cells. The OTA and the bias cell are not drawn yet.
+
+## Running it
+
+On a fresh machine of the project's kind, from the repository root:
+
+```sh
+make signoff    # builds every layout and netlist from source, then runs the sign-off
+make test       # runs the tests
+```
+
+Both install the Python packages they need first (requirements.txt). `make gds` and `make netlists` build the views alone, into build/gds and build/netlist. The datasheet will come with the OTA's benches; no bench exists yet.
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. While parts are missing the last line is `SIGNOFF OPEN`, and every open item stands in signoff/pending, which CI prints.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| signoff | the project's sign-off: the kit's KLayout DRC, Magic and netgen LVS, RC extraction, specification rows, planted faults |
+| KLayout 0.30 with the SG13_dev PCells | layout generation (`klayout -zz -r`, KLAYOUT_PATH set to the kit's klayout folder) |
+| xschem | schematics, netlisted for LVS |
+| Magic, netgen, ngspice | run by signoff |
+| IHP SG13G2 kit in $PDK_ROOT | devices, rules and models |
+| GNU make, patch, Python 3 with pip | the build, the planted faults and the tests (pytest, klayout) |
+
+ngspice and xschem need PDK=ihp-sg13g2, which the Makefile sets.
+
+## Test cells
+
+| cell | contents | ports |
+|---|---|---|
+| pair_abba | NMOS pair, ABBA in one row, W/L 2/0.5 per unit | da db ga gb s vss |
+| pair_cross | PMOS pair, crossed over two rows, W/L 3/0.3 per unit | da db ga gb s vdd |
+| mirror_1to2 | NMOS cascode mirror 1:2 | in out cas vss |
+| mirror_2to3 | PMOS cascode mirror 2:3 | in out cas vdd |
+| ring_nmos | one NMOS in a p-substrate ring | d g s vss |
+| ring_pmos | one PMOS in an n-well ring | d g s vdd |
+
+Each has a generator in bostart/cells and a schematic in xschem. The design notes are in doc/, starting with doc/primitives.rst.
+
+## Own checks
+
+`make ring` checks that every guard ring is one closed loop of tap, contacts and Metal1 around the devices it guards, which extraction cannot see.
