@@ -200,7 +200,7 @@ description, section Design rules.
      - A bench that sweeps outp - outn over the stated swing at every corner
        and checks the CM error and the CM-loop phase margin. Not built yet.
      - Not built yet. The rule is in the OTA design description, and the
-       case is on the pending list as ``ota:review_s1``.
+       case is on the pending list as ``bostart:review:s1``.
    * - S2
      - Only the first wake from a settled power-down is exercised. The benches
        start from a DC operating point with ``en_bias`` low, which stands for
@@ -216,7 +216,7 @@ description, section Design rules.
        a second wake, reporting the worse of the two settling times. Not built
        yet.
      - Not built yet. The rule is in the OTA design description, and the
-       case is on the pending list as ``ota:review_s2``.
+       case is on the pending list as ``bostart:review:s2``.
    * - S3
      - A fixed cancelling current drives the PMOS CM section fully on when the
        p-network has no headroom (ss_cold_low, vref 0.6 V). The cancelling
@@ -232,7 +232,7 @@ description, section Design rules.
      - ``vref_sweep`` at ss_cold_low with the CM error against 0.5 mV, and
        the sizing test of the cancelling currents. Not built yet.
      - Not built yet. The rule is in the OTA design description, and the
-       case is on the pending list as ``ota:review_s3``.
+       case is on the pending list as ``bostart:review:s3``.
    * - S4
      - Both networks can be starved at a vref between the sweep points
        (0.35, 0.45, 0.6, 0.75 and 0.85 V). At ss_cold_low the p-network works
@@ -245,4 +245,4 @@ description, section Design rules.
      - The sizing inequality, and a CM-error check in 25 mV steps of vref
        from 0.35 to 0.85 V. Not built yet.
      - Not built yet. The rule is in the OTA design description, and the
-       case is on the pending list as ``ota:review_s4``.
+       case is on the pending list as ``bostart:review:s4``.

@@ -116,3 +116,26 @@ def test_one_good_one_bad_file_fails(tmp_path, bad_first):
     assert code == 1, out
     assert f"{good}: 1 ring closed" in out
     assert f"{bad}: gap in ptap ring" in out
+
+
+# contact reach of 600 nm: a stretch of 1360 nm between contact centres is just covered
+def test_contact_stretch_at_reach_passes(tmp_path):
+    path, _ = cases.ring_case(tmp_path, missing=3)
+    code, out = ring(path)
+    assert code == 0, out
+
+
+def test_contact_stretch_past_reach_fails(tmp_path):
+    path, _ = cases.ring_case(tmp_path, missing=3, nudge=5)
+    code, out = ring(path)
+    assert code == 1, out
+    assert "no contacts on ptap ring" in out
+
+
+# the gap is placed on the nearest tap, whichever comes first in the file
+@pytest.mark.parametrize("tap_first", [True, False])
+def test_gap_found_beside_farther_tap(tmp_path, tap_first):
+    path, gap = cases.ring_and_tap_case(tmp_path, tap_first)
+    code, out = ring(path)
+    assert code == 1, out
+    assert near(places(out, "gap in ptap ring on Activ"), gap), out

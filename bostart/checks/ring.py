@@ -1,16 +1,4 @@
-"""Guard ring check: every NMOS gate inside a closed ptap ring, every PMOS gate inside a closed ntap ring.
-
-    python3 -m bostart.checks.ring FILE.gds [FILE.gds ...]
-
-A ptap is Activ covered by pSD outside NWell, an ntap is Activ inside NWell not covered by pSD; tap
-under GatPoly is not tap. A gate is GatPoly over Activ: NMOS outside NWell, PMOS inside. A guard ring
-is a tap polygon with a hole; it is closed only if its tap Activ is one loop, Metal1 over the band is
-a loop around the same hole, and every part of the band is within CONTACT_REACH_NM of a Cont inside
-the band. All geometry is in database units; polygons that touch only at a corner are not joined.
-
-Exit 0: every file passed. Exit 1: a file has a gap or an unguarded gate (each place is printed).
-Exit 2: a file could not be checked (missing, not GDS, unreadable, no single top cell, crash).
-"""
+"""Guard-ring check: every gate inside a closed tap ring of its own kind."""
 
 import math
 import os
@@ -21,6 +9,8 @@ import klayout.db as db
 from bostart.kit import LAYERS, RULES
 
 NAME = "ring"
+
+# exit codes: 0 every file passed, 1 a gap or an unguarded gate, 2 a file that could not be checked
 CONTACT_REACH_NM = 600          # every part of a band lies within this of one of its contacts
 NEAR_NM = RULES["LU.b"]         # a tap farther than this from a gate is not "near" it
 GDS_MAGIC = b"\x00\x06\x00\x02"  # first record of a GDS stream: HEADER, 6 bytes long

@@ -1,13 +1,4 @@
-"""Synthetic layouts for the guard ring check, drawn with klayout.db and written as GDS.
-
-Every function takes the folder to write into (pytest's tmp_path) and returns the path of the GDS,
-sometimes with the place of the fault in um. Lengths are in nm; the database unit is 1 nm.
-
-A ring: tap Activ band BAND wide around a HOLE_W x HOLE_H hole whose lower left corner is (x, y);
-pSD over the band enlarged by 30 nm (ptap) or NWell over ring and hole enlarged by 240 nm (ntap);
-Cont squares at PITCH along the band's centre line all round, corners included; Metal1 of the
-band's outline. Inside: one or two transistors (Activ box with a GatPoly stripe across).
-"""
+"""Synthetic guard-ring layouts for the ring check, written as GDS into a given folder."""
 
 import random
 from pathlib import Path
@@ -71,11 +62,13 @@ def _contact_centres(x, y):
 
 
 def draw_ring(layout, cell, kind="ptap", x=0, y=0, gap=None, gap_width=500, gap_on="Activ",
-              bare_side=None, transistors=1):
+              bare_side=None, transistors=1, missing=0, nudge=0):
     """One ring with its transistors in cell; returns the gap's centre in um, or None.
 
     gap: side to cut ("bottom", "right", "top", "left"); gap_on "Activ" cuts Activ and Metal1,
     "Metal1" cuts Metal1 only. bare_side: side whose contacts are left out (corners stay).
+    missing: contacts left out in the middle of the bottom side; nudge moves the next one along
+    the side by that many nm, to widen the contact-free stretch a little.
     """
     assert kind in ("ptap", "ntap") and gap_on in ("Activ", "Metal1")
     hole = db.Box(x, y, x + HOLE_W, y + HOLE_H)
@@ -89,8 +82,17 @@ def draw_ring(layout, cell, kind="ptap", x=0, y=0, gap=None, gap_width=500, gap_
         _put(layout, cell, "pSD", activ.sized(PSD_OVER_PTAP))
     else:
         _put(layout, cell, "NWell", db.Region(hole.enlarged(BAND + NWELL_OVER_NTAP, BAND + NWELL_OVER_NTAP)))
+    centres = _contact_centres(x, y)
+    bottom = sorted(centre for centre, side in centres.items() if side == "bottom")
+    first = len(bottom) // 2 - missing // 2
+    for centre in bottom[first:first + missing]:
+        del centres[centre]
+    if missing and nudge:
+        after = bottom[first + missing]
+        del centres[after]
+        centres[(after[0] + nudge, after[1])] = "bottom"
     contacts = db.Region()
-    for (cx, cy), side in _contact_centres(x, y).items():
+    for (cx, cy), side in centres.items():
         corner = (cx in (x - BAND // 2, x + HOLE_W + BAND // 2)
                   and cy in (y - BAND // 2, y + HOLE_H + BAND // 2))
         if side == bare_side and not corner:
@@ -184,3 +186,18 @@ def truncated_case(folder, name="truncated"):
     path = Path(folder) / f"{name}.gds"
     path.write_bytes(data[: len(data) // 2])
     return path
+
+
+def ring_and_tap_case(folder, tap_first, name="ring_and_tap"):
+    """An open ptap ring and a lone tap square 3 um outside it, in either order in the file."""
+    layout = _layout()
+    top = layout.create_cell("TOP")
+    tap = db.Region(db.Box(HOLE_W + BAND + 3000, 0, HOLE_W + BAND + 3300, 300))
+    if tap_first:
+        _put(layout, top, "Activ", tap)
+        _put(layout, top, "pSD", tap.sized(PSD_OVER_PTAP))
+    gap = draw_ring(layout, top, gap="left")
+    if not tap_first:
+        _put(layout, top, "Activ", tap)
+        _put(layout, top, "pSD", tap.sized(PSD_OVER_PTAP))
+    return _write(layout, folder, name), gap

@@ -1,0 +1,115 @@
+Layout library
+==============
+
+Every device comes from the kit's SG13_dev PCells (``nmos``, ``pmos``), placed
+by ``bostart.kit.pcell`` with string parameters such as ``'2u'``. Everything
+around the devices is drawn by us with ``klayout.db``: gate straps, Metal1
+stubs, Metal2 tracks, Metal3 risers, guard rings and port labels. The
+generators run only inside ``klayout -zz -r`` with ``KLAYOUT_PATH`` pointing at
+the kit's klayout folder, because the PCells load nowhere else.
+
+Kit module
+----------
+
+``bostart/kit.py`` holds the layer numbers, the rule values the generators
+use (each keyed by its rule name in the SG13G2 layout rules) and the PCell
+call. It refuses a length off the 5 nm grid or under the kit's minimum, a
+number given instead of a string, a finger wider than 10 um, and any call made
+while SG13_dev is not loaded. The finger limit comes from the kit's model,
+which mis-predicts wide single fingers (design review R11). A refused call
+raises ``KitError`` and ``bostart/build.py`` then exits non-zero without
+writing a GDS.
+
+Rows and tracks
+---------------
+
+A row is a line of unit transistors, each its own Activ island with its
+fingers' sources on the outside (S D S for two fingers). Units sit at a fixed
+pitch (unit width plus 0.4 um), so every unit, dummies included, sees the same
+neighbours. A row has two sides:
+
+* the channel side, where each source and drain column runs down (or up) in
+  Metal1 to its Metal2 track, and
+* the gate side, where a poly strap joins the unit's fingers and one Metal1
+  stub takes the gate to its track.
+
+Tracks are 0.2 um Metal2 at a 0.54 um pitch, so that via pads on neighbouring
+tracks keep rule M2.b and Metal1 stubs ending on neighbouring tracks keep
+M1.b. A net that has tracks in more than one row is joined by a Metal3 riser
+beside the rows. A track of the ring's net drops onto the ring with a Via1 at
+each end. Ports are labelled on Metal2 tracks, and the rail on the ring's
+Metal1.
+
+For PMOS rows one pSD rectangle covers the whole row. The PCells' own pSD
+stops 0.18 um past each unit, which would leave slivers between units that
+break rule pSD.b.
+
+Primitives
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Primitive
+     - Arrangement
+     - Refused
+   * - ``diffpair``
+     - ABBA in one row, or a checkerboard over two rows (AB over BA), with a
+       dummy at each end of every row one pitch away. Dummy terminals all go
+       to the bulk net.
+     - an odd unit count per device, which has no common centroid, and more
+       than two rows
+   * - ``mirror``
+     - a bottom row and a cascode row with the same unit order, symmetric
+       about the centre, so both branches share one centroid. Reference
+       branch A feeds ``in``, which also drives the bottom gates. Ratios with
+       two odd counts are doubled (1:1 becomes ABBA).
+     - a branch of zero units
+   * - ``guardring``
+     - a closed 0.3 um ring of tap around a given box, with contacts all
+       round and Metal1 over the whole band. A ptap ring carries pSD; an ntap
+       ring sits in an NWell that also covers the inside.
+     - a box smaller than the band
+
+Test cells
+----------
+
+Each primitive has two test cells in ``bostart/cells``, each with an xschem
+schematic of the same devices and sizes. Dummies are real instances in the
+schematic too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+   * - ``pair_abba``
+     - NMOS, 2 units per device, W 2 um in two fingers, L 0.5 um
+   * - ``pair_cross``
+     - PMOS, 2 units per device over two rows, W 3 um in two fingers, L 0.3 um
+   * - ``mirror_1to2``
+     - NMOS, bottom W/L 2/1, cascode W/L 2/0.5, order D B A B D
+   * - ``mirror_2to3``
+     - PMOS, bottom W/L 2/1, cascode W/L 2/0.5, order D B A B A B D
+   * - ``ring_nmos``
+     - one NMOS, W 1 um, L 0.13 um, one finger
+   * - ``ring_pmos``
+     - one PMOS, W 4 um in two fingers, L 0.2 um
+
+Checks
+------
+
+Signoff runs the kit's KLayout DRC, Magic and netgen LVS and RC extraction on
+every test cell. Our own ``ring`` check (``make ring``) reads the built GDS and
+requires every NMOS gate to sit inside a closed ptap ring and every PMOS gate
+inside a closed ntap ring, closed on Activ and on Metal1 with contacts all
+round. Extraction cannot see a gap in a ring, because the bulk is still tied
+through the rest of it.
+
+Two faults are planted by signoff's faults check, each a patch under
+``tests/faults``:
+
+* ``ring_gap`` leaves the right side of every guard ring out, and the ring
+  check must report the gap.
+* ``dummy_spacing`` moves each dummy of a pair to 0.1 um from the pair, under
+  rule Act.b, and the kit's DRC must fail.
