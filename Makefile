@@ -19,9 +19,11 @@ gds: $(GDS)
 
 netlists: $(NETLISTS)
 
+# The kit's PCell library writes and deletes fixed names under TMPDIR while it loads, so two
+# KLayout runs sharing one TMPDIR can break each other: each build gets its own.
 build/gds/%.gds: bostart/cells/%.py $(SOURCES)
-	@mkdir -p $(@D)
-	$(KLAYOUT) -r bostart/build.py -rd cell=$* -rd out=$@
+	@mkdir -p $(@D) build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* $(KLAYOUT) -r bostart/build.py -rd cell=$* -rd out=$@
 
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem

@@ -18,7 +18,9 @@ def build(tmp_path, cell, klayout_path=KLAYOUT_PATH, source=None):
     command = ["klayout", "-zz", "-r", "bostart/build.py", "-rd", f"cell={cell}", "-rd", f"out={out}"]
     if source:
         command += ["-rd", f"source={source}"]
-    env = dict(os.environ, KLAYOUT_PATH=klayout_path)
+    scratch = tmp_path / "tmp"
+    scratch.mkdir(exist_ok=True)
+    env = dict(os.environ, KLAYOUT_PATH=klayout_path, TMPDIR=str(scratch))
     result = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
     return result, out
 
