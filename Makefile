@@ -40,7 +40,7 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	@touch $@
 
-signoff: build/.setup gds netlists
+signoff: build/.setup gds netlists ring
 	signoff run signoff/ota.toml
 
 test: build/.setup
