@@ -45,8 +45,6 @@ class Row:
 
     def __init__(self, block, kind, w, l, ng, channel, gate, facing="down"):
         self.block = block
-        self.kind = kind
-        self.ng = int(ng)
         self.unit = kit.pcell(block.layout, kind, w=w, l=l, ng=str(ng))
         self.activ, self.columns, self.gates = unit_geometry(self.unit)
         self.width = self.activ.width()
@@ -66,7 +64,7 @@ class Row:
         right = max(unit["x"] for unit in self.units) + self.width
         return left, right
 
-    def below(self):
+    def extent(self):
         """Height this row needs under its Activ, and over it."""
         channel = CHANNEL_FIRST + (len(self.channel) - 1) * TRACK_PITCH + HALF_PAD
         gate = GATE_FIRST + (len(self.gate) - 1) * TRACK_PITCH + HALF_PAD
@@ -146,6 +144,7 @@ class Block:
         self.tracks = {}
         self.taps = {}
         self.ring = None
+        self.risers = {}
 
     def row(self, *args, **kwargs):
         row = Row(self, self.kind, *args, **kwargs)
@@ -163,7 +162,7 @@ class Block:
     def draw(self):
         y = 0
         for index, row in enumerate(self.rows):
-            under, over = row.below()
+            under, over = row.extent()
             if index:
                 y += under
             row.draw(y)
@@ -193,11 +192,11 @@ class Block:
                     xs += [self.ring.left_x, self.ring.right_x]
                     for x in (self.ring.left_x, self.ring.right_x):
                         route.via_stack(self.cell, x, y, "Metal1", "Metal2")
-                left, right = min(xs) - HALF_PAD, max(xs) + HALF_PAD
-                short = MIN_TRACK - (right - left)
+                start, end = min(xs) - HALF_PAD, max(xs) + HALF_PAD
+                short = MIN_TRACK - (end - start)
                 if short > 0:
-                    left, right = left - short // 2 - 5, right + short // 2 + 5
-                route.hwire(self.cell, "Metal2", left, right, y, route.TRACK)
+                    start, end = start - short // 2 - 5, end + short // 2 + 5
+                route.hwire(self.cell, "Metal2", start, end, y, route.TRACK)
             if net in risers:
                 for y in ys:
                     route.via_stack(self.cell, risers[net], y, "Metal2", "Metal3")
@@ -214,6 +213,6 @@ class Block:
         if net not in self.tracks:
             raise kit.KitError(f"no track carries net {net}")
         y = self.tracks[net][0]
-        xs = [x for (tapped, ty), column in self.taps.items() if tapped == net and ty == y for x in column]
+        xs = self.taps.get((net, y), [])
         x = min(xs) if xs else self.risers[net]
         route.label(self.cell, "Metal2", db.Box(x - 100, y - 100, x + 100, y + 100), name)
