@@ -139,3 +139,18 @@ def test_gap_found_beside_farther_tap(tmp_path, tap_first):
     code, out = ring(path)
     assert code == 1, out
     assert near(places(out, "gap in ptap ring on Activ"), gap), out
+
+
+# a ring held together by a 1 nm strip, and one just under the band width
+def test_one_nm_neck_fails(tmp_path):
+    path, gap = cases.ring_case(tmp_path, gap="bottom", neck=True)
+    code, out = ring(path)
+    assert code == 1, out
+    assert near(places(out, "narrower than 0.300 um on Activ"), gap), out
+
+
+def test_band_just_under_width_fails(tmp_path):
+    path, _ = cases.ring_case(tmp_path, band_width=295)
+    code, out = ring(path)
+    assert code == 1, out
+    assert "narrower than 0.300 um" in out

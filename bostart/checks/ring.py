@@ -13,6 +13,7 @@ NAME = "ring"
 # exit codes: 0 every file passed, 1 a gap or an unguarded gate, 2 a file that could not be checked
 CONTACT_REACH_NM = 600          # every part of a band lies within this of one of its contacts
 NEAR_NM = RULES["LU.b"]         # a tap farther than this from a gate is not "near" it
+BAND_NM = RULES["Cnt.a"] + 2 * RULES["Cnt.c"]  # a band must hold a contact with its Activ enclosure
 GDS_MAGIC = b"\x00\x06\x00\x02"  # first record of a GDS stream: HEADER, 6 bytes long
 
 
@@ -117,7 +118,7 @@ def distance(a, b):
 
 
 class Ring:
-    def __init__(self, kind, band, metal1, contacts, reach):
+    def __init__(self, kind, band, metal1, contacts, reach, width):
         self.kind = kind
         self.band = band
         self.holes = merged(band.holes())
@@ -125,7 +126,14 @@ class Ring:
         self.metal1_closed = self._metal1_around_hole()
         own = contacts.inside(band)
         self.bare = merged(band - own.sized(reach)) if not own.is_empty() else band.dup()
-        self.closed = self.metal1_closed and self.bare.is_empty()
+
+        # a loop that hangs together by a sliver is no ring
+        self.narrow = {}
+        for layer, region in (("Activ", band), ("Metal1", self.band_metal1)):
+            pinch = region.width_check(width, metrics=db.Metrics.Projection).polygons()
+            if not pinch.is_empty():
+                self.narrow[layer] = merged(pinch)
+        self.closed = self.metal1_closed and self.bare.is_empty() and not self.narrow
 
     def _metal1_around_hole(self):
         """True if Metal1 over the band encloses every hole of the band."""
@@ -159,6 +167,7 @@ def check(path):
     where = Where(layout.dbu)
     reach = dbu_length(layout, CONTACT_REACH_NM, "down")
     near = dbu_length(layout, NEAR_NM, "up")
+    width = dbu_length(layout, BAND_NM, "up")
     taps, gate_kinds = tap_layers(layout, top)
     metal1 = flat(layout, top, "Metal1")
     contacts = flat(layout, top, "Cont")
@@ -167,7 +176,7 @@ def check(path):
     rings = []
     for kind, tap in taps.items():
         for component in polygons(tap.with_holes(1, None)):
-            ring = Ring(kind, component, metal1, contacts, reach)
+            ring = Ring(kind, component, metal1, contacts, reach, width)
             rings.append(ring)
             if not ring.metal1_closed:
                 gaps = polygons((ring.band & frame_of(ring.band)) - metal1)
@@ -178,6 +187,10 @@ def check(path):
                 if not gaps:
                     problems.append(f"{kind} ring around {where.centre(ring.band)} is not closed "
                                     f"on Metal1 (gap not located)")
+            for layer, pinch in ring.narrow.items():
+                for place in polygons(pinch):
+                    problems.append(f"{kind} ring narrower than {BAND_NM / 1000:.3f} um on {layer} "
+                                    f"near {where.centre(place)}")
             for stretch in polygons(ring.bare):
                 problems.append(f"no contacts on {kind} ring near {where.centre(stretch)} "
                                 f"(contact-free stretch {where.span(stretch)})")

@@ -62,18 +62,23 @@ def _contact_centres(x, y):
 
 
 def draw_ring(layout, cell, kind="ptap", x=0, y=0, gap=None, gap_width=500, gap_on="Activ",
-              bare_side=None, transistors=1, missing=0, nudge=0):
+              bare_side=None, transistors=1, missing=0, nudge=0, neck=False, band_width=BAND):
     """One ring with its transistors in cell; returns the gap's centre in um, or None.
 
     gap: side to cut ("bottom", "right", "top", "left"); gap_on "Activ" cuts Activ and Metal1,
     "Metal1" cuts Metal1 only. bare_side: side whose contacts are left out (corners stay).
     missing: contacts left out in the middle of the bottom side; nudge moves the next one along
-    the side by that many nm, to widen the contact-free stretch a little.
+    the side by that many nm, to widen the contact-free stretch a little. neck: the gap keeps a
+    1 nm strip of its side along the outer edge, so the ring hangs together by a thread.
+    band_width: a narrower band, with the contacts still on the centre line of a full one.
     """
     assert kind in ("ptap", "ntap") and gap_on in ("Activ", "Metal1")
     hole = db.Box(x, y, x + HOLE_W, y + HOLE_H)
-    band = db.Region(hole.enlarged(BAND, BAND)) - db.Region(hole)
+    band = db.Region(hole.enlarged(band_width, band_width)) - db.Region(hole)
     cut = db.Region(_gap_box(gap, x, y, gap_width)) if gap else db.Region()
+    if neck:
+        strip = cut.bbox()
+        cut -= db.Region(db.Box(strip.left, strip.bottom, strip.right, strip.bottom + 1))
     activ = band - cut if gap_on == "Activ" else band
     metal1 = band - cut
     _put(layout, cell, "Activ", activ)
