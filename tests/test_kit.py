@@ -1,4 +1,3 @@
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -9,19 +8,18 @@ import pytest
 from bostart import kit
 from bostart.primitives import diffpair, mirror
 
-ROOT = Path(__file__).resolve().parents[1]
-KLAYOUT_PATH = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout")
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import builds  # noqa: E402
+
+ROOT = builds.ROOT
 
 
-def build(tmp_path, cell, klayout_path=KLAYOUT_PATH, source=None):
+def build(tmp_path, cell, klayout_path=builds.KLAYOUT_PATH, source=None):
     out = tmp_path / f"{cell}.gds"
-    command = ["klayout", "-zz", "-r", "bostart/build.py", "-rd", f"cell={cell}", "-rd", f"out={out}"]
-    if source:
-        command += ["-rd", f"source={source}"]
-    scratch = tmp_path / "tmp"
-    scratch.mkdir(exist_ok=True)
-    env = dict(os.environ, KLAYOUT_PATH=klayout_path, TMPDIR=str(scratch))
-    result = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
+    result = subprocess.run(builds.command(cell, out, source), cwd=ROOT,
+                            env=builds.environment(tmp_path / "tmp", klayout_path),
+                            capture_output=True, text=True, timeout=120)
     return result, out
 
 

@@ -1,7 +1,6 @@
 """Geometry of the primitive test cells, read back from freshly built GDS."""
 
 import functools
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -13,10 +12,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests"))
 
-from bostart.kit import GRID_NM, LAYERS  # noqa: E402
+import builds  # noqa: E402
+from bostart.kit import GRID_NM, layer  # noqa: E402
 from layout_read import figures, load  # noqa: E402
-
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 # bulk net, and gate length and finger width in nm of every row, bottom row first
 CELLS = {
@@ -36,17 +34,13 @@ ARRAYS = PAIRS + MIRRORS
 def built(tmp_path_factory):
     """Every cell built once into the session's own folder, in parallel."""
     folder = tmp_path_factory.mktemp("gds")
-    environment = dict(os.environ, KLAYOUT_PATH=str(PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout"))
     runs = {}
     for name in CELLS:
         path = folder / f"{name}.gds"
-        command = ["klayout", "-zz", "-r", "bostart/build.py", "-rd", f"cell={name}", "-rd", f"out={path}"]
-
-        # Every klayout gets its own TMPDIR. The kit's PCell library writes and deletes fixed-name
-        # files in the temp folder while loading, so parallel builds sharing /tmp break each other.
         scratch = tmp_path_factory.mktemp(f"tmp_{name}")
-        runs[name] = path, subprocess.Popen(command, cwd=ROOT, env=dict(environment, TMPDIR=str(scratch)),
-                                            text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        runs[name] = path, subprocess.Popen(builds.command(name, path), cwd=ROOT,
+                                            env=builds.environment(scratch), text=True,
+                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     results = {}
     for name, (path, run) in runs.items():
         try:
@@ -276,10 +270,6 @@ def test_grown_unit_changes_length_or_finger(built, tmp_path, grow):
 
 
 # editing a copy
-
-def layer(layout, name):
-    return layout.layer(*LAYERS[name])
-
 
 def instance_of(top, unit):
     """The PCell instance that draws unit."""
