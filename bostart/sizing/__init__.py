@@ -1,0 +1,1 @@
+"""Device tables, hand analysis and the paper study."""

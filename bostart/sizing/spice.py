@@ -1,0 +1,71 @@
+"""Running ngspice decks, one thread and one folder each."""
+
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+FAILURE = re.compile(r"^\s*(error\b|.*\berror:|.*fatal|.*could not find|.*singular matrix|.*timestep too small"
+                     r"|.*no convergence|.*unknown (parameter|subckt|model)|.*measure.*failed)", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def cores():
+    return len(os.sched_getaffinity(0))
+
+
+def environment():
+    return dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+
+
+def run(deck, folder, name="deck.sp"):
+    """Write the deck beside the kit's .spiceinit, run it in batch mode and return its output."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if not SPICEINIT.is_file():
+        raise SimulationError(f"the kit's .spiceinit is missing ({SPICEINIT})")
+    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    (folder / name).write_text(deck)
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    result = subprocess.run(["ngspice", "-b", name], cwd=folder, env=environment(),
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / "ngspice.out").write_text(output)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited {result.returncode} in {folder}: {last_lines(output)}")
+    bad = [line for line in output.splitlines() if FAILURE.match(line)]
+    if bad:
+        raise SimulationError(f"ngspice reported a failure in {folder}: {bad[0].strip()}")
+    return output
+
+
+def run_many(jobs, workers=None):
+    """Run (deck, folder) pairs, at most one per core at once; the outputs come back in order."""
+    workers = max(1, min(workers or cores(), len(jobs) or 1))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(lambda job: run(*job), jobs))
+
+
+def last_lines(text, count=3):
+    return " | ".join(line.strip() for line in text.strip().splitlines()[-count:])
+
+
+VALUE = re.compile(r"^\s*([@A-Za-z_][\w.()\[\]@:#-]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.IGNORECASE)
+
+
+def values(output):
+    """The 'name = number' lines that a deck printed; a name printed twice keeps its last value."""
+    found = {}
+    for line in output.splitlines():
+        match = VALUE.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    return found
