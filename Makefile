@@ -10,8 +10,10 @@ XSCHEM := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xsc
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard bostart/*.py bostart/primitives/*.py)
+TABLES := build/gmid/.built
+TABLE_SOURCES := bostart/sizing/gmid.py bostart/sizing/spice.py bostart/sizing/corners.py signoff/ota.limits.toml
 
-.PHONY: all setup gds netlists signoff test ring clean
+.PHONY: all setup gds netlists signoff test ring gmid study clean
 
 all: gds netlists
 
@@ -40,10 +42,23 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	@touch $@
 
+# gm/ID tables at every corner, then one table point against a direct run
+gmid: build/.setup
+	@rm -f $(TABLES)
+	@$(MAKE) --no-print-directory $(TABLES)
+
+$(TABLES): $(TABLE_SOURCES) | build/.setup
+	$(PYTHON) -m bostart.sizing.gmid
+	$(PYTHON) -m bostart.sizing.tables
+	@touch $@
+
+study: $(TABLES)
+	$(PYTHON) -m bostart.sizing.study
+
 signoff: build/.setup gds netlists ring
 	signoff run signoff/ota.toml
 
-test: build/.setup
+test: build/.setup $(TABLES)
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -141,7 +141,8 @@ First review
      - medium
      - Every finger at most 10 um, in the gm/ID sweeps and in the generators.
      - ``tests/test_kit.py`` refuses a finger over 10 um in the generators.
-       The same limit in the gm/ID sweeps is not built yet.
+       ``tests/test_gmid.py`` holds the gm/ID sweep to one finger of at most
+       10 um (5 um today).
    * - R12
      - The planted fault with the CMFB tails at a tenth proves nothing while
        the settle rows fail anyway.
@@ -246,3 +247,98 @@ description, section Design rules.
        from 0.35 to 0.85 V. Not built yet.
      - Not built yet. The rule is in the OTA design description, and the
        case is on the pending list as ``bostart:review:s4``.
+
+Review of the changed plan
+--------------------------
+
+One reviewer with no part in the plan read the requirements and the plan as
+changed after the second review, worked cases at the worst corners, and ran
+single devices in ngspice (W = 10 um, L = 0.5 um, ng = 2 unless noted). The
+plan was changed for each case, and no requirement was eased. None of the
+covering tests exists yet, because the OTA core, the bias cell and their
+benches come in later issues, so each case stays on the pending list as
+``bostart:review:t1`` to ``t5``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 24 15 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - T1
+     - A diode replica sits at VGS while the real sink's drain sits near
+       0.25 V under its cascode. At equal current the sink needs 9.0 mV
+       (ss, -40 C, 45 uA), 8.5 mV (tt, 74 uA), 9.2 mV (ff, 85 C, 114 uA) and
+       14.5 mV (ff, 85 C, L = 1 um) more gate voltage. A network gain of 2 to
+       7 leaves that as 1.2 to 7 mV of CM error against the 0.5 mV budget.
+       The cancelling replica is as sensitive: at tt its reference current
+       moves from 6.56 to 8.92 uA as its drain goes from 0.45 to 0.9 V.
+     - high
+     - Replicas are cascoded like their actuators, with the diode taken from
+       the top of the cascode. The cancelling replica's reference drains are
+       held at the load's voltage. The PMOS section's replica is built the
+       same way.
+     - Static CM error with every residue at all seven corners in the sizing
+       checks, and ``vref_sweep``.
+     - Not built yet (the OTA core's sizing).
+   * - T2
+     - At ss_cold_low and fs_cold_low the p-network and its cancelling
+       replica are both starved at balance, so ``cmc_p`` hardly moves and the
+       pull-up from 0 V falls back on the branch current. Giving 45 uA per
+       output at 0.61 times tt costs 229 uA for both outputs at ff_hot_high.
+       With the input tail (at least 80 uA) and the bias cell (about 62 uA)
+       that is at least 371 uA against the 380 uA budget.
+     - high
+     - The sizing names, per corner, the device that carries 45 uA of
+       pull-up per output from 0 V, and the supply at ff_hot_high with that
+       sizing. Either the pull-up comes from a source that works at
+       ss_cold_low, or the bias cell holds its current ratio between
+       ff_hot_high and ss_cold_low to 1.9 at most.
+     - Slewing-current check per corner and supply at ff_hot_high in the
+       sizing checks, and ``wake`` from 0 V at ss_cold_low and fs_cold_low.
+     - Not built yet (the OTA core's sizing and the bias cell).
+   * - T3
+     - With the outputs at 0.4 and 0.8 V at ss_cold_low, the p-network is
+       dead, and the n sensing device at 0.4 V has about 0.3 V of VGS
+       (0.067 uA/um). Only one output is detected, so the CM gain is half its
+       balanced value with no margin left. The ranges-meet rule of S4 still
+       passes.
+     - high
+     - Headroom inequalities per output voltage (vref and vref plus or minus
+       0.2 V) and corner. The n-network works with its gate at 0.4 V at
+       ss_cold_low and fs_cold_low, and the PMOS sources and cascodes keep an
+       output at 0.8 V with 0.28 V of headroom at 1.08 V.
+     - Per-output-voltage inequality tests, and ``swing`` at ss_cold_low and
+       fs_cold_low before layout.
+     - Not built yet (the OTA core's sizing and the ``swing`` bench).
+   * - T4
+     - The CI time budget was checked on 8 cores (30 minutes, 240
+       core-minutes), while the limit is 60 minutes on 2 cores (120
+       core-minutes). The 82 wake runs alone take 14 to 41 minutes on 2 cores,
+       before DRC, LVS, extraction, 80 mismatch runs, 147 vref points and four
+       fault copies.
+     - medium
+     - Each bench fault is planted against one settle row. Every CI run
+       prints its time, and the first full run with benches is timed pinned
+       to 2 cores and must stay under 50 minutes.
+     - CI time on 2 cores in the closing note of each bench issue.
+     - Not built yet (no bench runs in CI so far).
+   * - T5
+     - Power-down pulls every bias line to its rail, so both wakes must
+       recharge them, which takes 16 to 66 ns at 0.61 times tt current. The
+       bias core must then start within about 134 ns at ss_cold_low, but
+       ``bias_start`` allowed 200 ns on the bias cell alone.
+     - medium
+     - Start-up plus the restore of every line, loaded by the OTA's gates and
+       wiring, within 150 ns at every corner. ``bias_start`` runs with that
+       load.
+     - ``bias_start`` with the OTA's gate load at all seven corners.
+     - Not built yet (the bias cell).
+
+The reviewer did not check the stability of either loop, the boost
+amplifiers, the offset from the split tails, the run time of the wake bench
+on extracted netlists, or which way the start-up reset pulls each node.

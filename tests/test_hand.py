@@ -71,7 +71,7 @@ def test_negative_ratio_is_worst(tmp_path, capsys):
 
 def test_listed_miss_passes(tmp_path, capsys):
     path = table(tmp_path, "gain,tt,1,1,0.25,V/V", "swing,ss_cold_low,2,1,0.25,V")
-    code, out = hand(capsys, path, "--pending", pending(tmp_path, "bostart:study:swing:ss_cold_low"))
+    code, out = hand(capsys, path, "--pending", pending(tmp_path, "bostart:hand:swing:ss_cold_low"))
     assert code == 0, out
     assert "missed (listed)" in out
     assert "1 agreed, 1 missed (1 listed)" in out
@@ -79,16 +79,16 @@ def test_listed_miss_passes(tmp_path, capsys):
 
 def test_listed_row_that_agrees_fails(tmp_path, capsys):
     path = table(tmp_path, "gain,tt,1,1,0.25,V/V")
-    code, out = hand(capsys, path, "--pending", pending(tmp_path, "bostart:study:gain:tt"))
+    code, out = hand(capsys, path, "--pending", pending(tmp_path, "bostart:hand:gain:tt"))
     assert code == 1, out
     assert "agreed (listed)" in out
-    assert "bostart:study:gain:tt agrees now, so its pending row must be removed" in out
+    assert "bostart:hand:gain:tt agrees now, so its pending row must be removed" in out
 
 
 def test_project_pending_file_with_other_keys(capsys):
     code, out = hand(capsys, CASES / "agree.csv", "--pending", CASES / "pending")
     assert code == 1, out
-    assert "bostart:study:amp_cm_gain:ss_hot_low agrees now" in out
+    assert "bostart:hand:amp_cm_gain:ss_hot_low agrees now" in out
 
 
 @pytest.mark.parametrize("rows, message", [
@@ -131,6 +131,6 @@ def test_missing_pending_cannot_check(tmp_path, capsys):
 
 
 def test_pending_key_without_row_cannot_check(tmp_path, capsys):
-    code, out = hand(capsys, CASES / "agree.csv", "--pending", pending(tmp_path, "bostart:study:gain:ff"))
+    code, out = hand(capsys, CASES / "agree.csv", "--pending", pending(tmp_path, "bostart:hand:gain:ff"))
     assert code == 2, out
-    assert "pending:4: bostart:study:gain:ff names no row" in out
+    assert "pending:4: bostart:hand:gain:ff names no row" in out

@@ -10,7 +10,7 @@ from dataclasses import dataclass
 NAME = "hand"
 HEADER = ["expression", "corner", "hand", "ngspice", "tolerance", "unit"]
 NAME_PATTERN = re.compile(r"[a-z0-9_]+")
-STUDY_KEY = re.compile(r"bostart:study:([a-z0-9_]+):([a-z0-9_]+)")
+MISS_KEY = re.compile(r"bostart:hand:([a-z0-9_]+):([a-z0-9_]+)")
 SLACK = 1e-12  # float noise only, so a ratio of exactly 1 + tolerance still agrees
 USAGE = f"usage: python3 -m bostart.checks.{NAME} TABLE.csv [--pending signoff/pending]"
 
@@ -97,29 +97,29 @@ def read_table(path):
     return rows
 
 
-def pending_studies(path):
+def pending_misses(path):
     """Study keys of the pending list, as (expression, corner) mapped to their line number."""
     if not os.path.isfile(path):
         raise CannotCheck(f"{path}: no such file")
-    studies = {}
+    listed = {}
     with open(path, encoding="utf-8") as stream:
         for line_number, line in enumerate(stream, start=1):
             text = line.strip()
             if not text or text.startswith("#"):
                 continue
             key = text.split()[0]
-            if not key.startswith("bostart:study:"):
+            if not key.startswith("bostart:hand:"):
                 continue
-            # refuse a study key we cannot read rather than drop it
-            match = STUDY_KEY.fullmatch(key)
+            # refuse a listed-miss key we cannot read rather than drop it
+            match = MISS_KEY.fullmatch(key)
             if not match:
-                raise CannotCheck(f"{path}:{line_number}: {key} is not bostart:study:EXPRESSION:CORNER")
-            studies.setdefault(match.groups(), line_number)
-    return studies
+                raise CannotCheck(f"{path}:{line_number}: {key} is not bostart:hand:EXPRESSION:CORNER")
+            listed.setdefault(match.groups(), line_number)
+    return listed
 
 
 def listed_misses(pending_path):
-    return set(pending_studies(pending_path))
+    return set(pending_misses(pending_path))
 
 
 def parse_args(argv):
@@ -141,32 +141,32 @@ def parse_args(argv):
 def run(argv):
     table, pending = parse_args(argv)
     rows = read_table(table)
-    studies = pending_studies(pending) if pending else {}
-    for (expression, corner), line_number in studies.items():
+    listed = pending_misses(pending) if pending else {}
+    for (expression, corner), line_number in listed.items():
         if (expression, corner) not in {row.pair for row in rows}:
-            raise CannotCheck(f"{pending}:{line_number}: bostart:study:{expression}:{corner} "
+            raise CannotCheck(f"{pending}:{line_number}: bostart:hand:{expression}:{corner} "
                               f"names no row of {table}")
 
     # one aligned line per row
     cells = [[row.expression, row.corner, f"{row.hand:g}", f"{row.ngspice:g}", f"{row.ratio:.4f}",
-              ("agreed" if row.agrees else "missed") + (" (listed)" if row.pair in studies else "")]
+              ("agreed" if row.agrees else "missed") + (" (listed)" if row.pair in listed else "")]
              for row in rows]
     widths = [max(len(line[i]) for line in cells) for i in range(5)]
     for line in cells:
         print("  ".join([cell.ljust(width) for cell, width in zip(line, widths)] + line[5:]))
 
     # listed rows that agree now
-    stale = [row for row in rows if row.agrees and row.pair in studies]
+    stale = [row for row in rows if row.agrees and row.pair in listed]
     for row in stale:
-        print(f"{NAME}: bostart:study:{row.expression}:{row.corner} agrees now, "
+        print(f"{NAME}: bostart:hand:{row.expression}:{row.corner} agrees now, "
               f"so its pending row must be removed")
 
     missed = [row for row in rows if not row.agrees]
-    listed = [row for row in missed if row.pair in studies]
+    expected = [row for row in missed if row.pair in listed]
     worst = max(rows, key=lambda row: row.misfit)
-    print(f"{NAME}: {len(rows) - len(missed)} agreed, {len(missed)} missed ({len(listed)} listed); "
+    print(f"{NAME}: {len(rows) - len(missed)} agreed, {len(missed)} missed ({len(expected)} listed); "
           f"worst {worst.expression} at {worst.corner}, ratio {worst.ratio:.4f}")
-    return 1 if stale or len(listed) < len(missed) else 0
+    return 1 if stale or len(expected) < len(missed) else 0
 
 
 def main(argv):

@@ -1,0 +1,59 @@
+"""The paper study: every hand expression against ngspice, judged by the hand check."""
+
+import argparse
+import csv
+import sys
+import time
+from pathlib import Path
+
+from bostart.checks import hand as hand_check
+from bostart.sizing import amplifier, corners, spice, swing, tables
+
+ROOT = corners.ROOT
+OUT = ROOT / "build" / "study"
+PENDING = ROOT / "signoff" / "pending"
+SHORT = amplifier.CORNERS
+
+
+def collect(corner_names=None, folder=OUT):
+    every = [corner.name for corner in corners.pick(corner_names)]
+    gains = [name for name in every if name in amplifier.CORNERS]
+    found = []
+    if gains:
+        found += amplifier.rows(gains, Path(folder) / "amplifier")
+    found += swing.rows(every, Path(folder) / "swing")
+    return found
+
+
+def write(found, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream, lineterminator="\n")
+        writer.writerow(hand_check.HEADER)
+        for row in found:
+            writer.writerow([row["expression"], row["corner"], repr(float(row["hand"])),
+                             repr(float(row["ngspice"])), row["tolerance"], row["unit"]])
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m bostart.sizing.study")
+    parser.add_argument("--corners", help="comma-separated corners (default: every corner)")
+    parser.add_argument("--short", action="store_true", help=f"only {', '.join(SHORT)}")
+    parser.add_argument("--out", default=str(OUT))
+    options = parser.parse_args(argv)
+    names = list(SHORT) if options.short else (options.corners.split(",") if options.corners else None)
+    started = time.monotonic()
+    try:
+        found = collect(names, options.out)
+    except (spice.SimulationError, tables.MissingTable, ValueError) as error:
+        print(f"study: {error}", file=sys.stderr)
+        return 2
+    table = write(found, Path(options.out) / "study.csv")
+    print(f"study: {len(found)} comparisons in {time.monotonic() - started:.0f} s, written to {table}")
+    return hand_check.main([str(table), "--pending", str(PENDING)])
+
+
+if __name__ == "__main__":
+    sys.exit(main())

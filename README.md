@@ -2,7 +2,7 @@
 
 bostart draws SG13G2 1.2 V analog layout as code. It is a Python library that places the IHP kit's SG13_dev PCells with KLayout and straps them with its own wires, vias and guard rings. On it we are building a fully differential folded-cascode OTA with a rail-to-rail CMFB, and the bias cell that feeds it, for duty-cycled switched-capacitor readouts (doc/ota.rst).
 
-Today the library core and its three layout primitives are in place, each proven through DRC, LVS and RC extraction on its own test cells. The OTA and the bias cell are not drawn yet.
+Today the library core and its three layout primitives are in place, each proven through DRC, LVS and RC extraction on its own test cells. The sizing layer is in place too: gm/ID tables of both devices at every corner, and a study that checks the rail-to-rail CMFB paper's gain and swing expressions against ngspice (doc/sizing.rst). The OTA and the bias cell are not sized or drawn yet.
 
 ## Running it
 
@@ -13,7 +13,7 @@ make signoff    # builds every layout and netlist from source, then runs the sig
 make test       # runs the tests
 ```
 
-Both install the Python packages they need first (requirements.txt). `make gds` and `make netlists` build the views alone, into build/gds and build/netlist. The datasheet will come with the OTA's benches; no bench exists yet.
+Both install the Python packages they need first (requirements.txt), and `make test` builds the gm/ID tables first if they are missing. `make gds` and `make netlists` build the views alone, into build/gds and build/netlist. `make gmid` rebuilds the gm/ID tables of every corner into build/gmid and prints its time, and `make study` runs the paper study at every corner and prints its comparison table. The datasheet will come with the OTA's benches; no bench exists yet.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. While parts are missing the last line is `SIGNOFF OPEN`, and every open item stands in signoff/pending, which CI prints.
 
@@ -27,8 +27,11 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. While parts are miss
 | Magic, netgen, ngspice | run by signoff |
 | IHP SG13G2 kit in $PDK_ROOT | devices, rules and models |
 | GNU make, patch, Python 3 with pip | the build, the planted faults and the tests (pytest, klayout) |
+| pygmid 1.2.12, numpy, scipy | gm/ID table lookup and the hand analysis |
 
 ngspice and xschem need PDK=ihp-sg13g2, which the Makefile sets.
+
+We use pygmid's `Lookup` to read the gm/ID tables. Its own characterisation sweep drives Spectre only and cannot run with the kit's ngspice setup, so `make gmid` runs the sweep in ngspice itself (bostart/sizing/gmid.py) and writes each table in the pickle format that `Lookup` reads.
 
 ## Test cells
 
@@ -46,3 +49,5 @@ Each has a generator in bostart/cells and a schematic in xschem. The design note
 ## Own checks
 
 `make ring` checks that every guard ring is one closed loop of tap, contacts and Metal1 around the devices it guards, which extraction cannot see.
+
+`python3 -m bostart.checks.hand TABLE.csv --pending signoff/pending` judges hand figures against ngspice, row by row, within each row's tolerance. A comparison that is known to miss is listed in signoff/pending as `bostart:hand:EXPRESSION:CORNER` with its numbers, and the check fails when such a row agrees again, so that the list stays true.
