@@ -256,3 +256,12 @@ n-network stops too low and its p-network starts too high. This is the
 balance-point agreement that the architecture asks of the OTA's two networks,
 and the OTA sizing must close it, with cascoded replicas, before the swing
 and the static CM error can be budgeted.
+
+Two consequences for the OTA follow. The n-network's reference devices need
+their drains about one saturation voltage above their sources, so with
+``cmc_n`` at the sinks' VGS (0.5 to 0.6 V here) the n-network stops near
+vref = 0.73 V at tt, short of the 0.85 V at which the plan has it working
+alone. The OTA's sinks must either run at a higher VGS (long, narrow
+devices) or take ``cmc_n`` through a level shift, and the p-network the same
+against ``cmc_p``. The second is the balance-point disagreement above, which
+the static CM error budget of 0.5 mV must absorb at every corner.
