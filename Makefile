@@ -13,7 +13,7 @@ SOURCES := $(wildcard bostart/*.py bostart/primitives/*.py)
 TABLES := build/gmid/.built
 TABLE_SOURCES := bostart/sizing/gmid.py bostart/sizing/spice.py bostart/sizing/corners.py signoff/ota.limits.toml
 
-.PHONY: all setup gds netlists signoff test ring gmid study clean
+.PHONY: all setup gds netlists signoff test ring fingers gmid study clean
 
 all: gds netlists
 
@@ -35,6 +35,9 @@ build/netlist/%.spice: xschem/%.sch
 ring: gds
 	$(PYTHON) -m bostart.checks.ring $(GDS)
 
+fingers: gds netlists
+	$(PYTHON) -m bostart.checks.fingers $(foreach cell,$(CELLS),build/gds/$(cell).gds build/netlist/$(cell).spice)
+
 setup: build/.setup
 
 build/.setup: requirements.txt
@@ -55,7 +58,7 @@ $(TABLES): $(TABLE_SOURCES) | build/.setup
 study: $(TABLES)
 	$(PYTHON) -m bostart.sizing.study
 
-signoff: build/.setup gds netlists ring
+signoff: build/.setup gds netlists ring fingers
 	signoff run signoff/ota.toml
 
 test: build/.setup $(TABLES)

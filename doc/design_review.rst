@@ -342,3 +342,56 @@ benches come in later issues, so each case stays on the pending list as
 The reviewer did not check the stability of either loop, the boost
 amplifiers, the offset from the split tails, the run time of the wake bench
 on extracted netlists, or which way the start-up reset pulls each node.
+
+Planted faults that survived
+----------------------------
+
+Five faults drawn at random (seed 7919) were planted one at a time in copies
+of the primitives' test cells. DRC, LVS, extraction and the ring check caught
+three of them: a changed schematic multiplier, a gate wire moved to the other
+device, and a 100 nm gap at a ring corner. The two survivors and a third case
+found beside the draw are below. Cases L1 and L3 are now planted faults of
+signoff and must be reported by the fingers check, while L2 stays a known
+survivor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - L1
+     - The left dummy of the cascode row of ``mirror_2to3`` is not drawn.
+       LVS drops dummies, whose terminals are all tied together, and the ring
+       check printed 26 gates guarded instead of 28 without comparing the
+       count. The row's end unit loses its neighbour, which is a matching
+       defect.
+     - high
+     - The fingers check compares gate fingers per type, W and L between the
+       GDS and the schematic, dummies included. ``make signoff`` runs it on
+       every cell beside the ring check.
+     - Fault ``dummy_removed`` (12 cascode fingers drawn against 14), and
+       ``tests/test_fingers.py`` with a dummy left out of a synthetic cell.
+   * - L2
+     - One contact cut of a three-cut source column in the bottom row of
+       ``mirror_1to2`` is erased, and every check passes.
+     - low
+     - None yet. No check judges a single missing cut in a multi-cut strap,
+       and the defect costs resistance and reliability, not function. The
+       fingers check counts gates only, so it does not find it either.
+     - Not built yet. Listed in the pending list as
+       ``bostart:survivor:missing_contact``.
+   * - L3
+     - Device MA1 in the ``pair_abba`` schematic goes from ``ng=2`` to
+       ``ng=1`` at the same total width. LVS compares total width and ignores
+       ``ng``, so it passes, but pre-layout simulation then uses the junction
+       area and perimeter of one 2 um finger instead of two 1 um fingers.
+     - medium
+     - The fingers check counts ``ng`` fingers of ``w/ng`` for every
+       schematic device, so the classes no longer match the layout.
+     - Fault ``schematic_fingers`` (12 fingers of W 1 um drawn against 10),
+       and ``tests/test_fingers.py`` with ``ng`` changed in a synthetic
+       netlist.

@@ -76,7 +76,8 @@ Test cells
 
 Each primitive has two test cells in ``bostart/cells``, each with an xschem
 schematic of the same devices and sizes. Dummies are real instances in the
-schematic too.
+schematic too, with every terminal on the rail, but LVS does not check them
+(see Checks below).
 
 .. list-table::
    :header-rows: 1
@@ -106,10 +107,58 @@ inside a closed ntap ring, closed on Activ and on Metal1 with contacts all
 round. Extraction cannot see a gap in a ring, because the bulk is still tied
 through the rest of it.
 
-Two faults are planted by signoff's faults check, each a patch under
+LVS is blind to two kinds of error that matter for matching. Netgen drops a
+device whose terminals are all tied together, so a dummy can go missing from
+the layout or the schematic and LVS still passes. It also merges parallel
+devices by adding their widths and ignores ``ng``, so a schematic that draws a
+device as one finger of 2 um matches a layout of two 1 um fingers. Such a
+schematic models the wrong junction area and perimeter in pre-layout
+simulation.
+
+Our ``fingers`` check (``make fingers``) closes both gaps. It reads each
+cell's GDS and its netlist from xschem, and counts gate fingers per class of
+device type, W per finger and L. In the layout a finger is a rectangle of
+GatPoly over Activ with source and drain on two opposite sides, and it is a
+PMOS finger where pSD and NWell both cover it (the same rule as the kit's
+LVS). In the schematic every ``sg13_lv_nmos`` or ``sg13_lv_pmos`` instance,
+dummies included, gives ``ng`` times ``m`` fingers of ``w/ng`` each, because
+``w`` is the total width in the kit's models. Widths are compared in whole
+nanometres. A class whose counts differ is reported with both counts, for
+example::
+
+    fingers: build/gds/mirror_2to3.gds: pmos W 1.00 L 0.50: layout 12 fingers, schematic 14
+
+A gate that is no plain finger (a poly that stops inside the Activ, a gate
+under only one of pSD and NWell) is reported on its own. Note that the kit's
+PMOS PCell draws each gate poly twice and puts a HeatTrans copy over every
+gate, so the check merges GatPoly before counting and reads no other layer.
+A netlist line that the check does not understand, such as another model or
+a parameter expression, stops it with exit 2 rather than being skipped.
+
+One planted fault is known to pass every check. A single contact cut missing
+from a multi-cut source or drain column changes resistance and reliability
+but not function, and no check counts cuts. It stands in ``signoff/pending``
+as ``bostart:survivor:missing_contact``.
+
+Four faults are planted by signoff's faults check, each a patch under
 ``tests/faults``:
 
-* ``ring_gap`` leaves the right side of every guard ring out, and the ring
-  check must report the gap.
-* ``dummy_spacing`` moves each dummy of a pair to 0.1 um from the pair, under
-  rule Act.b, and the kit's DRC must fail.
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Change
+     - Caught by
+   * - ``ring_gap``
+     - the right side of every guard ring is left out
+     - ring check, which reports the gap
+   * - ``dummy_spacing``
+     - each dummy of a pair moves to 0.1 um from the pair, under rule Act.b
+     - the kit's DRC
+   * - ``dummy_removed``
+     - ``mirror_2to3`` loses the left dummy of its cascode row
+     - fingers check, 12 cascode fingers drawn against 14
+   * - ``schematic_fingers``
+     - device MA1 of ``pair_abba`` goes from ``ng=2`` to ``ng=1`` at the same
+       total width
+     - fingers check, 12 fingers of W 1 um drawn against 10

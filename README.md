@@ -50,4 +50,6 @@ Each has a generator in bostart/cells and a schematic in xschem. The design note
 
 `make ring` checks that every guard ring is one closed loop of tap, contacts and Metal1 around the devices it guards, which extraction cannot see.
 
+`make fingers` counts the gate fingers of every cell in its GDS and in its schematic netlist, per device type, W per finger and L, dummies included. LVS cannot see a missing dummy or a changed finger count, because it drops devices with all terminals tied and compares only total width. Each class that differs is printed with both counts.
+
 `python3 -m bostart.checks.hand TABLE.csv --pending signoff/pending` judges hand figures against ngspice, row by row, within each row's tolerance. A comparison that is known to miss is listed in signoff/pending as `bostart:hand:EXPRESSION:CORNER` with its numbers, and the check fails when such a row agrees again, so that the list stays true.
