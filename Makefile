@@ -1,4 +1,6 @@
 CELLS := pair_abba pair_cross mirror_1to2 mirror_2to3 ring_nmos ring_pmos
+# cells with a schematic and no layout yet
+SCHEMATICS := ota_core
 
 PDK_ROOT ?= /opt/pdk
 KIT := $(PDK_ROOT)/ihp-sg13g2
@@ -13,13 +15,13 @@ SOURCES := $(wildcard bostart/*.py bostart/primitives/*.py)
 TABLES := build/gmid/.built
 TABLE_SOURCES := bostart/sizing/gmid.py bostart/sizing/spice.py bostart/sizing/corners.py signoff/ota.limits.toml
 
-.PHONY: all setup gds netlists signoff test ring fingers gmid study clean
+.PHONY: all setup gds netlists signoff test ring fingers gmid sizes study clean
 
 all: gds netlists
 
 gds: $(GDS)
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(SCHEMATICS:%=build/netlist/%.spice)
 
 # The kit's PCell library writes and deletes fixed names under TMPDIR while it loads, so two
 # KLayout runs sharing one TMPDIR can break each other: each build gets its own.
@@ -31,6 +33,14 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	cd xschem && $(XSCHEM) -o ../$(@D) -N $*.spice $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
+
+.PHONY: schematic
+
+# generated from design/sizes.json and committed
+schematic: xschem/ota_core.sch
+
+xschem/ota_core.sch: design/sizes.json bostart/sizing/schematic.py
+	$(PYTHON) -m bostart.sizing.schematic --sizes design/sizes.json --cell ota_core --out $@
 
 ring: gds
 	$(PYTHON) -m bostart.checks.ring $(GDS)
@@ -55,13 +65,20 @@ $(TABLES): $(TABLE_SOURCES) | build/.setup
 	$(PYTHON) -m bostart.sizing.tables
 	@touch $@
 
-study: $(TABLES)
+# sizes of ota_core, committed
+sizes:
+	$(PYTHON) -m bostart.sizing.ota
+
+design/sizes.json: bostart/sizing/ota.py
+	$(PYTHON) -m bostart.sizing.ota
+
+study: $(TABLES) build/netlist/ota_core.spice
 	$(PYTHON) -m bostart.sizing.study
 
 signoff: build/.setup gds netlists ring fingers
 	signoff run signoff/ota.toml
 
-test: build/.setup $(TABLES)
+test: build/.setup $(TABLES) build/netlist/ota_core.spice
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -3,9 +3,9 @@
 import pytest
 
 from bostart.checks import hand
-from bostart.sizing import amplifier, study, swing
+from bostart.sizing import amplifier, ota, study, swing
 
-EXPRESSIONS = amplifier.EXPRESSIONS + swing.EXPRESSIONS
+EXPRESSIONS = amplifier.EXPRESSIONS + swing.EXPRESSIONS + ota.EXPRESSIONS
 LISTED = hand.listed_misses(study.PENDING)
 
 

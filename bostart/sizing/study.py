@@ -7,7 +7,7 @@ import time
 from pathlib import Path
 
 from bostart.checks import hand as hand_check
-from bostart.sizing import amplifier, corners, spice, swing, tables
+from bostart.sizing import amplifier, corners, ota, spice, swing, tables
 
 ROOT = corners.ROOT
 OUT = ROOT / "build" / "study"
@@ -22,7 +22,9 @@ def collect(corner_names=None, folder=OUT):
     if gains:
         found += amplifier.rows(gains, Path(folder) / "amplifier")
     found += swing.rows(every, Path(folder) / "swing")
-    return found
+    gm_rows, points = ota.rows(every, Path(folder) / "ota")
+    print(ota.table(points))
+    return found + gm_rows
 
 
 def write(found, path):

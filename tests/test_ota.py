@@ -1,0 +1,81 @@
+"""ota_core sizes and its operating point in the short form (tt and two extreme corners)."""
+
+import json
+
+import pytest
+
+from bostart.sizing import ota
+
+SHORT = ("tt", "ss_cold_low", "ff_hot_high")
+PENDING = ota.ROOT / "signoff" / "pending"
+
+
+def listed(key):
+    return any(line.split()[0] == key for line in PENDING.read_text().splitlines()
+               if line.strip() and not line.startswith("#"))
+
+
+def case(key, *values):
+    if listed(key):
+        return pytest.param(*values, marks=pytest.mark.xfail(strict=True, reason=f"listed miss {key}"))
+    return pytest.param(*values)
+
+
+def test_committed_sizes_are_current(tmp_path):
+    fresh = ota.write_sizes(tmp_path / "sizes.json")
+    assert fresh.read_text() == ota.SIZES.read_text(), "design/sizes.json is stale: run make sizes"
+
+
+def test_sizes_name_their_generator():
+    first = next(iter(json.loads(ota.SIZES.read_text()).items()))
+    assert first[0] == "generated" and "bostart/sizing/ota.py" in first[1]
+
+
+def test_every_finger_at_most_10_um():
+    for device in ota.build():
+        if device["model"] != "rppd":
+            assert device["w"] / device["ng"] <= ota.MAX_FINGER + 1e-9, device["name"]
+
+
+def test_names_are_unique_and_ports_are_used():
+    devices = ota.build()
+    names = [device["name"] for device in devices]
+    assert len(names) == len(set(names))
+    nets = {net for device in devices for net in device["pins"].values()}
+    assert set(ota.PORTS) <= nets
+
+
+def test_unit_current_refuses_a_fraction():
+    with pytest.raises(ValueError):
+        ota.units(ota.UNIT * 1.5)
+    assert ota.units(ota.UNIT * 3) == 3
+
+
+@pytest.mark.parametrize("name, part", [("MNRP", "n-network"), ("MCPTR", "p-network"), ("MPCA", "amplifier"),
+                                        ("MRNS", "n-network"), ("MRPC", "p-network"), ("MSINKA", "amplifier")])
+def test_groups(name, part):
+    assert ota.group(name) == part
+
+
+@pytest.fixture(scope="module")
+def points(tmp_path_factory):
+    found = ota.operating_points(list(SHORT), tmp_path_factory.mktemp("ota"))
+    return {point["corner"]: point for point in found}
+
+
+@pytest.mark.parametrize("corner", [case(f"bostart:op:cm_error:{corner}", corner) for corner in SHORT])
+def test_static_cm_error(points, corner):
+    assert abs(points[corner]["cm_error"]) <= ota.CM_ERROR_BUDGET
+
+
+@pytest.mark.parametrize("corner", [case(f"bostart:op:supply:{corner}", corner)
+                                    for corner in SHORT if corner in ota.SUPPLY_BUDGET])
+def test_supply(points, corner):
+    assert points[corner]["supply"] <= ota.SUPPLY_BUDGET[corner]
+
+
+@pytest.mark.parametrize("corner, part", [case(f"bostart:op:saturation:{part}:{corner}", corner, part)
+                                          for corner in SHORT for part in ota.GROUPS])
+def test_saturation(points, corner, part):
+    name, margin = points[corner]["least"][part]
+    assert margin >= 0, f"{name} is {-margin * 1e3:.0f} mV short of VDSsat plus 50 mV"

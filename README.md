@@ -2,7 +2,7 @@
 
 bostart draws SG13G2 1.2 V analog layout as code. It is a Python library that places the IHP kit's SG13_dev PCells with KLayout and straps them with its own wires, vias and guard rings. On it we are building a fully differential folded-cascode OTA with a rail-to-rail CMFB, and the bias cell that feeds it, for duty-cycled switched-capacitor readouts (doc/ota.rst).
 
-Today the library core and its three layout primitives are in place, each proven through DRC, LVS and RC extraction on its own test cells. The sizing layer is in place too: gm/ID tables of both devices at every corner, and a study that checks the rail-to-rail CMFB paper's gain and swing expressions against ngspice (doc/sizing.rst). The OTA and the bias cell are not sized or drawn yet.
+Today the library core and its three layout primitives are in place, each proven through DRC, LVS and RC extraction on its own test cells. The sizing layer is in place too: gm/ID tables of both devices at every corner, and a study that checks the rail-to-rail CMFB paper's gain and swing expressions against ngspice (doc/sizing.rst). The OTA core has a first sizing by code (design/sizes.json) and a schematic generated from it, which still misses several of its operating-point budgets (doc/ota.rst). The bias cell is not sized yet, and neither is drawn.
 
 ## Running it
 
@@ -13,7 +13,7 @@ make signoff    # builds every layout and netlist from source, then runs the sig
 make test       # runs the tests
 ```
 
-Both install the Python packages they need first (requirements.txt), and `make test` builds the gm/ID tables first if they are missing. `make gds` and `make netlists` build the views alone, into build/gds and build/netlist. `make gmid` rebuilds the gm/ID tables of every corner into build/gmid and prints its time, and `make study` runs the paper study at every corner and prints its comparison table. The datasheet will come with the OTA's benches; no bench exists yet.
+Both install the Python packages they need first (requirements.txt), and `make test` builds the gm/ID tables first if they are missing. `make gds` and `make netlists` build the views alone, into build/gds and build/netlist. `make gmid` rebuilds the gm/ID tables of every corner into build/gmid and prints its time, and `make study` runs the paper study at every corner and prints its comparison table and the OTA core's operating points. `make sizes` rewrites design/sizes.json from bostart/sizing/ota.py, and `make schematic` types xschem/ota_core.sch out of it; both files are generated and committed. The datasheet will come with the OTA's benches; no bench exists yet.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. While parts are missing the last line is `SIGNOFF OPEN`, and every open item stands in signoff/pending, which CI prints.
 
