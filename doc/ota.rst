@@ -318,18 +318,15 @@ First sizing of ota_core
 list of devices and writes it to design/sizes.json. ``make schematic`` types
 the same list out as xschem/ota_core.sch (generated, never edited), and
 tests/test_schematic.py checks its netlist against the file device by device.
-This first sizing runs at the operating point at every corner, but it misses
+The sizing runs at the operating point at every corner, but it still misses
 several budgets, listed below and in signoff/pending. The layout waits until
 it meets them.
 
 Every mirrored current source is built from unit fingers of its line's diode
-(6 uA each: NMOS 2.4/1 on ``nbias``, PMOS 4/0.5 on ``pbias``), because the
+(3 uA each: NMOS 1.2/1 on ``nbias``, PMOS 4/0.5 on ``pbias``), because the
 model's narrow-width effect moves the current density of a finger with its
-width. Before we did that, the fixed PMOS sources (10 um fingers against a
-4 um diode) gave 38 instead of 48 uA. With unit fingers and the line's diode
-held at their drain voltage they still give 43 uA at tt, and the sections
-and sinks run 20 % above their design currents. The enable switch drops only
-8 mV, and the cause is not found yet.
+width. With 10 um fingers against a 4 um diode, the fixed PMOS sources gave
+38 instead of 48 uA.
 
 .. list-table:: Devices of ota_core (design/sizes.json holds every one)
    :header-rows: 1
@@ -339,16 +336,16 @@ and sinks run 20 % above their design currents. The enable switch drops only
      - W/L (um), fingers
      - Role
    * - MIN1, MIN2
-     - 40/0.35, 4
+     - 80/0.35, 8
      - input pair, 48 uA each
    * - MTAIL
-     - 38.4/1, 16
+     - 38.4/1, 32
      - tail, 96 uA on ``nbias``
    * - MFIXA, MFIXB
-     - 32/0.5, 8
+     - 64/0.5, 16
      - fixed folding sources, 48 uA on ``pbias``
    * - MSECA, MSECB
-     - 16/0.5, 4
+     - 32/0.5, 8
      - CM-controlled section, 24 uA on ``cmc_p``
    * - MPCA, MPCB
      - 40/0.35, 4
@@ -357,38 +354,47 @@ and sinks run 20 % above their design currents. The enable switch drops only
      - 8/0.5, 1
      - NMOS cascodes on ``ncas``
    * - MSINKA, MSINKB
-     - 9.6/1, 4
+     - 9.6/1, 8
      - sinks, 24 uA on ``cmc_n``
    * - MB*A, MB*B
      - 1 to 4 um
      - boost amplifiers: an NMOS pair (fold node against ``pref``) folded
        into an NMOS mirror, so the output reaches 0.33 V at ss_cold_low
    * - MNS*, MNR*, MNT*, RND*
-     - 4/0.5 pairs, 40 kOhm
-     - n-network: one pair per output, degenerated between split 6 uA tails
+     - 4/0.5 pairs, 60 kOhm
+     - n-network: one pair per output, degenerated between split 3 uA tails
    * - MPS*, MPR*, MPT*, RPD*
-     - 8/0.5 pairs, 40 kOhm
+     - 16/0.5 pairs, 60 kOhm
      - p-network, the mirror image
+   * - MFN, MFNT
+     - 8/0.5 and one unit
+     - follower from the n-network's load (``cmc_nh``) down to the sinks'
+       gates (``cmc_n``)
    * - RLN, RLP
-     - 50 kOhm
-     - loads, returned to the replica nodes ``repn`` and ``repp``
+     - 100 kOhm
+     - loads, returned to the replica nodes ``repnh`` and ``repp``
    * - MRN*, MRP*
      - one unit finger
      - cascoded replicas of a sink and of a section finger, diode from the
-       top of the cascode
+       top of the cascode, with a follower copy (MRNL) on the n side
    * - MCN*, MCP*
      - as the networks
      - cancelling replicas: one pair of each network with both gates on
        vref, its reference current mirrored 1 to 2 into the load
    * - MSW*, MINV*
-     - L = 0.13 um
+     - L = 0.13 um, sized for about 2 mV
      - enable switches in the source legs, and the inverse of ``en``
+
+The n-network's load sits one follower VGS above the sinks' gates. Its
+reference devices then keep their drains 0.3 to 0.5 V above their sources,
+where the first try, with the load on the sinks' gates, left them in triode
+at five corners. That is the limit the sizing study found.
 
 Bias lines
 ~~~~~~~~~~
 
 The bias cell must deliver these lines. Until it exists, the harness feeds
-``nbias`` and ``pbias`` with ideal 6 uA currents into a unit finger held at
+``nbias`` and ``pbias`` with ideal 3 uA currents into a unit finger held at
 the drain voltage of the devices it feeds (0.3 V and 0.25 V), and sets the
 three voltage lines from the tables.
 
@@ -400,14 +406,15 @@ three voltage lines from the tables.
      - Feeds
      - Current or voltage
    * - ``nbias``
-     - input tail, CMFB n tails, boost tails, replica feeds
-     - 6 uA per unit finger at tt; the ratio over the corners is still open
+     - input tail, CMFB n tails, boost tails, follower, replica feeds
+     - 3 uA per unit finger at tt; the ratio over the corners is still open
    * - ``pbias``
      - fixed folding sources, CMFB p tails, boost sources, replica feeds
-     - 6 uA per unit finger at tt
+     - 3 uA per unit finger at tt
    * - ``ncas``
-     - NMOS cascodes and the sink replica's cascode
-     - sink VDSsat plus 80 mV plus the cascode's VGS, per corner
+     - NMOS cascodes, the sink replica's cascode, the p replica's feed
+       cascode
+     - sink VDSsat plus 100 mV plus the cascode's VGS, per corner
    * - ``pcas``
      - boost-amplifier cascodes and the section replica's cascode
      - per corner, from the tables
@@ -426,50 +433,54 @@ but the switches and the inverter, and shown per part of the cell.
 ==============  ========  ======  =====  =============  ==============  ==============
 corner          CM error  supply  gm in  amplifier      n-network       p-network
 ==============  ========  ======  =====  =============  ==============  ==============
-tt              -4.00 mV  249 uA  1.01   14 MSECA       -50 MNRP        -66 MCPTR
-ss_cold_low     +3.33 mV  207 uA  1.16   21 MSECA       2 MCNTR         -163 MPTSP
-ss_hot_low      +0.13 mV  221 uA  0.85   16 MPCA        -74 MCNR        -175 MCPTR
-ff_cold_high    -4.63 mV  276 uA  1.26   -8 MSINKA      -33 MNRP        52 MRPS
-ff_hot_high     -20.31 mV 293 uA  0.92   -40 MSINKA     -155 MNRP       -75 MRPC
-sf_cold_low     -0.44 mV  225 uA  1.17   22 MSECA       7 MRNS          -131 MCPTR
-fs_cold_low     -1.90 mV  219 uA  1.19   19 MSECA       -24 MNRP        -153 MPTRP
+tt              +0.31 mV  216 uA  1.24   25 MSECA       -46 MRNC        9 MPTRP
+ss_cold_low     +15.6 mV  175 uA  1.46   29 MFIXA       23 MRNS         -132 MPTSP
+ss_hot_low      +4.11 mV  194 uA  1.05   30 MFIXA       -75 MRNC        -113 MPTSP
+ff_cold_high    +0.32 mV  245 uA  1.54   2 MSINKA       -11 MRNC        8 MPRP
+ff_hot_high     -1.47 mV  270 uA  1.12   -47 MSINKA     -144 MRNC       -129 MPRP
+sf_cold_low     +8.05 mV  187 uA  1.46   31 MFIXA       22 MRNS         -82 MPTSP
+fs_cold_low     +6.14 mV  192 uA  1.48   29 MSECA       1 MRNC          -114 MPTSP
 ==============  ========  ======  =====  =============  ==============  ==============
 
 gm is in mS and the margins in mV, each with the device that sets it. The
 figures come from ``python3 -m bostart.sizing.ota --op all`` on the commit
-that adds this section. The supply counts the cell alone, not the bias cell.
+that adds this table. The supply counts the cell alone, not the bias cell.
 
-The supply fits its budget at tt (249 against 260 uA, before the bias cell)
-and at ff_hot_high (293 against 380 uA). The input pair's gm agrees with the
-tables within 8 % at every corner (the ``ota_gm_in`` rows of ``make study``),
-but it is 0.85 mS at ss_hot_low, short of the 1.0 mS budget. The rest
-misses:
+The supply fits its budget at tt (216 against 260 uA, before the bias cell)
+and at ff_hot_high (270 against 380 uA), and the input pair's gm is at least
+1.05 mS at every corner. It agrees with the tables within 8 % (the
+``ota_gm_in`` rows of ``make study``). The rest misses:
 
-- The n-network's reference devices are short of saturation at five corners.
-  Their drains sit on ``cmc_n``, the sinks' gate line (0.35 to 0.45 V), which
-  is the limit the sizing study found. The sinks need a higher VGS or
-  ``cmc_n`` a level shift.
-- The p-network is starved at every 1.08 V corner, as the plan expects, and
-  its replica tail is short at tt and ff_hot_high too.
-- The sinks leave saturation at ff, where ``ncas`` leaves them too little
-  drain voltage.
-- The static CM error is 0.1 to 20 mV against 0.5 mV.
+- The static CM error meets 0.5 mV at tt and ff_cold_high only. It is worst
+  where the p-network is starved (15.6 mV at ss_cold_low), because the
+  n-network's gain alone is too low for the currents it must correct.
+- The sink replica's cascode works between the sink's gate voltage and its
+  drain voltage, which leaves it short where the sink's VGS minus VDSsat is
+  small (tt, ss_hot_low and ff).
+- The p-network is starved at every 1.08 V corner, as the plan expects. At
+  ff_hot_high its reference drains on ``cmc_p`` (0.89 V) sit too close to
+  their sources.
+- The sinks leave saturation at ff_hot_high, where ``ncas`` leaves them too
+  little drain voltage.
 
-Three attempts on the static CM error, each at tt, ss_cold_low and ff_hot_high:
+Attempts on the static CM error, each at tt, ss_cold_low and ff_hot_high:
 
-==========================================================  =======  ===========  ===========
-attempt                                                     tt       ss_cold_low  ff_hot_high
-==========================================================  =======  ===========  ===========
-unit-finger current sources                                 -10 mV   not run      not run
-cancelling replica with a sensing device, mirrored 1 to 2   +6.3 mV  +3.5 mV      +3.0 mV
-replica mirror sized to put its drain near the load         -4.0 mV  +3.3 mV      -20.3 mV
-==========================================================  =======  ===========  ===========
+===================================================================  =======  ===========  ===========
+attempt                                                              tt       ss_cold_low  ff_hot_high
+===================================================================  =======  ===========  ===========
+6 uA unit-finger current sources                                     -10 mV   not run      not run
+cancelling replica with a sensing device, mirrored 1 to 2            +6.3 mV  +3.5 mV      +3.0 mV
+replica mirror sized to put its drain near the load                  -4.0 mV  +3.3 mV      -20.3 mV
+3 uA units, 60 kOhm degeneration, 100 kOhm loads, n follower         +5.1 mV  +22.5 mV     +3.7 mV
+the same with cascoded replica feeds                                 +3.2 mV  +19.5 mV     +2.7 mV
+the same with the n feed plain again and a wider follower            +0.3 mV  +15.6 mV     -1.5 mV
+===================================================================  =======  ===========  ===========
 
-The error comes from the two networks pushing against each other. At tt
-``cmc_n`` sits 13 mV above ``repn`` and ``cmc_p`` 7 mV below ``repp``, so each
-network sees its balance at a different output voltage. The cancelling
-replicas' reference drains are not held at the loads' voltage (a plain mirror
-diode puts them 0.1 to 0.3 V away, depending on the corner), and the
-n-network's reference devices work close to triode. Both are still open for
-the next sizing. The wake transient and the operating point with both
-outputs held at 0 V (the pull-up check of T2) are not run yet.
+The error comes from the networks' balance points, which differ by the
+residues of the replicas. At ss_cold_low the output sits 15.6 mV above vref
+and the n-network still lowers the sinks' gates (``cmc_nh`` 24 mV below
+``repnh``), so its own balance lies higher still. Its cancelling replica's
+reference drain sits on the mirror diode (0.45 V) while the real reference
+drains sit on ``cmc_nh`` (0.80 V). Holding that drain at the load's voltage, as the review
+asks (T1), is the next step. The wake transient and the operating point with
+both outputs held at 0 V (the pull-up check of T2) are not run yet.

@@ -19,8 +19,8 @@ EXPRESSIONS = ("ota_gm_in",)
 
 # every mirrored current source is built from unit fingers of its line's diode, because the
 # model's narrow-width effect moves the current density of a finger with its width
-UNIT = 6e-6
-NMOS_FINGER = (2.4, 1.0)   # on nbias
+UNIT = 3e-6
+NMOS_FINGER = (1.2, 1.0)   # on nbias
 PMOS_FINGER = (4.0, 0.5)   # on pbias
 
 # currents at tt, per device, in A
@@ -28,32 +28,36 @@ CURRENT = {
     "tail": 96e-6,
     "fixed": 48e-6,
     "section": 24e-6,
-    "network_tail": 6e-6,
-    "replica": 6e-6,
-    "boost_tail": 6e-6,
-    "boost_source": 6e-6,
+    "network_tail": 3e-6,
+    "replica": 3e-6,
+    "boost_tail": 3e-6,
+    "boost_source": 3e-6,
+    "follower": 3e-6,
 }
 
 # lengths (um) and the sizes that are not set by a current density
 GEOMETRY = {
-    "input": (40.0, 0.35),
+    "input": (80.0, 0.35),
     "pcascode": (40.0, 0.35),
     "ncascode": (8.0, 0.5),
     "sense_n": (4.0, 0.5),
-    "sense_p": (8.0, 0.5),
+    "sense_p": (16.0, 0.5),
+    "follower": (8.0, 0.5),
+    "feed_cascode_n": (2.0, 0.5),
     "boost_pair": (4.0, 0.5),
     "boost_cascode": (2.0, 0.5),
     "boost_mirror": (1.0, 1.0),
     "mirror_p": (1.0, 1.0),
     "mirror_n": (0.3, 2.0),
-    "switch_n": (10.0, 0.13),
-    "switch_p": (20.0, 0.13),
-    "switch_small_n": (4.0, 0.13),
-    "switch_small_p": (8.0, 0.13),
+    "switch_tail": (30.0, 0.13),
+    "switch_sink": (15.0, 0.13),
+    "switch_fold": (80.0, 0.13),
+    "switch_cmfb_n": (10.0, 0.13),
+    "switch_cmfb_p": (40.0, 0.13),
     "inverter_n": (0.5, 0.13),
     "inverter_p": (1.0, 0.13),
 }
-RESISTOR = {"degeneration": 40e3, "load": 50e3}
+RESISTOR = {"degeneration": 60e3, "load": 100e3}
 RPPD_SQUARE = 257.0
 RPPD_WIDTH = 0.5
 
@@ -119,20 +123,20 @@ def build():
 
     # input pair and tail
     cell.nmos("MTAIL", "tail", "nbias", "swtail", *nsource(c["tail"]))
-    cell.nmos("MSWTAIL", "swtail", "en", "vss", *g["switch_n"])
+    cell.nmos("MSWTAIL", "swtail", "en", "vss", *g["switch_tail"])
     cell.nmos("MIN1", "folda", "inp", "tail", *g["input"])
     cell.nmos("MIN2", "foldb", "inn", "tail", *g["input"])
 
     # folding sources, cascodes and sinks, side a drives outn
     for side, output in (("A", "outn"), ("B", "outp")):
         fold, top, sink = f"fold{side.lower()}", f"top{side.lower()}", f"sink{side.lower()}"
-        cell.pmos(f"MSWP{side}", top, "enb", "vdd", *g["switch_p"])
+        cell.pmos(f"MSWP{side}", top, "enb", "vdd", *g["switch_fold"])
         cell.pmos(f"MFIX{side}", fold, "pbias", top, *psource(c["fixed"]))
         cell.pmos(f"MSEC{side}", fold, "cmcp", top, *psource(c["section"]))
         cell.pmos(f"MPC{side}", output, f"boost{side.lower()}", fold, *g["pcascode"])
         cell.nmos(f"MNC{side}", output, "ncas", sink, *g["ncascode"])
         cell.nmos(f"MSINK{side}", sink, "cmcn", "swsink", *nsource(c["fixed"] + c["section"] - c["tail"] / 2))
-    cell.nmos("MSWSINK", "swsink", "en", "vss", *g["switch_n"])
+    cell.nmos("MSWSINK", "swsink", "en", "vss", *g["switch_sink"])
 
     # gain-boost amplifiers: NMOS pair folded into an NMOS mirror, so the output reaches 0.3 V
     for side in ("A", "B"):
@@ -151,7 +155,7 @@ def build():
     half = c["network_tail"]
     for output, s in (("outp", "p"), ("outn", "n")):
         cell.nmos(f"MNS{s.upper()}", "vdd", output, f"nsense{s}", *g["sense_n"])
-        cell.nmos(f"MNR{s.upper()}", "cmcn", "vref", f"nref{s}", *g["sense_n"])
+        cell.nmos(f"MNR{s.upper()}", "cmcnh", "vref", f"nref{s}", *g["sense_n"])
         cell.nmos(f"MNTS{s.upper()}", f"nsense{s}", "nbias", "swcmfbn", *nsource(half))
         cell.nmos(f"MNTR{s.upper()}", f"nref{s}", "nbias", "swcmfbn", *nsource(half))
         cell.rppd(f"RND{s.upper()}", f"nsense{s}", f"nref{s}", RESISTOR["degeneration"])
@@ -163,17 +167,23 @@ def build():
         cell.pmos(f"MPTS{s.upper()}", f"psense{s}", "pbias", "swcmfbp", *psource(half))
         cell.pmos(f"MPTR{s.upper()}", f"pref{s}", "pbias", "swcmfbp", *psource(half))
         cell.rppd(f"RPD{s.upper()}", f"psense{s}", f"pref{s}", RESISTOR["degeneration"])
-    cell.nmos("MSWCN", "swcmfbn", "en", "vss", *g["switch_small_n"])
-    cell.pmos("MSWCP", "swcmfbp", "enb", "vdd", *g["switch_small_p"])
+    cell.nmos("MSWCN", "swcmfbn", "en", "vss", *g["switch_cmfb_n"])
+    cell.pmos("MSWCP", "swcmfbp", "enb", "vdd", *g["switch_cmfb_p"])
 
     # loads returned to cascoded replicas of the actuators
     down = c["fixed"] + c["section"] - c["tail"] / 2
-    cell.rppd("RLN", "cmcn", "repn", RESISTOR["load"])
-    cell.pmos("MRNF", "repn", "pbias", "swcmfbp", *psource(c["replica"]))
+    # the n-network's load sits one follower VGS above the sinks' gates, so that its
+    # reference devices keep their drains well above their sources
+    cell.nmos("MFN", "vdd", "cmcnh", "cmcn", *g["follower"])
+    cell.nmos("MFNT", "cmcn", "nbias", "swcmfbn", *nsource(c["follower"]))
+    cell.rppd("RLN", "cmcnh", "repnh", RESISTOR["load"])
+    cell.pmos("MRNF", "repnh", "pbias", "swcmfbp", *psource(c["replica"]))
+    cell.nmos("MRNL", "repnh", "repnh", "repn", *g["follower"])
     cell.nmos("MRNC", "repn", "ncas", "repns", g["ncascode"][0] * c["replica"] / down, g["ncascode"][1])
     cell.nmos("MRNS", "repns", "repn", "swcmfbn", *nsource(c["replica"]))
     cell.rppd("RLP", "cmcp", "repp", RESISTOR["load"])
-    cell.nmos("MRPF", "repp", "nbias", "swcmfbn", *nsource(c["replica"]))
+    cell.nmos("MRPF", "rpfeed", "nbias", "swcmfbn", *nsource(c["replica"]))
+    cell.nmos("MRPFC", "repp", "ncas", "rpfeed", *g["feed_cascode_n"])
     cell.pmos("MRPC", "repp", "pcas", "repps", g["pcascode"][0] * c["replica"] / down, g["pcascode"][1])
     cell.pmos("MRPS", "repps", "repp", "swcmfbp", *psource(c["replica"]))
 
@@ -185,7 +195,7 @@ def build():
     cell.nmos("MCNS", "vdd", "vref", "cnsense", *g["sense_n"])
     cell.nmos("MCNR", "cnmir", "vref", "cnref", *g["sense_n"])
     cell.pmos("MCNMD", "cnmir", "cnmir", "vdd", *g["mirror_p"])
-    cell.pmos("MCNMO", "cmcn", "cnmir", "vdd", 2 * g["mirror_p"][0], g["mirror_p"][1], 2)
+    cell.pmos("MCNMO", "cmcnh", "cnmir", "vdd", 2 * g["mirror_p"][0], g["mirror_p"][1], 2)
     cell.pmos("MCPTS", "cpsense", "pbias", "swcmfbp", *psource(half))
     cell.pmos("MCPTR", "cpref", "pbias", "swcmfbp", *psource(half))
     cell.rppd("RCP", "cpsense", "cpref", RESISTOR["degeneration"])
@@ -224,7 +234,7 @@ def line_voltages(corner, out=None):
     sink_w, _, _ = nsource(down)
     sink_gate = vgs(nmos, sink_w, 1.0, down, 0.3)
     sink_drain = tables.Device(nmos, sink_w, 1.0, sink_gate, 0.3).vdsat + 0.08
-    ncas = sink_drain + vgs(nmos, *g["ncascode"], down, 0.3, min(sink_drain, 0.4))
+    ncas = sink_drain + 0.02 + vgs(nmos, *g["ncascode"], down, 0.3, min(sink_drain, 0.4))
     fixed_w, _, _ = psource(c["fixed"])
     source_gate = vgs(pmos, fixed_w, 0.5, c["fixed"], 0.2)
     fold_drop = tables.Device(pmos, fixed_w, 0.5, source_gate, 0.2).vdsat + 0.08
@@ -255,7 +265,7 @@ GROUPS = ("amplifier", "n-network", "p-network")
 
 def group(name):
     """The part of the cell a device belongs to, from its name."""
-    if name.startswith(("MNS", "MNR", "MNT", "MRN", "MCN")):
+    if name.startswith(("MNS", "MNR", "MNT", "MRN", "MCN", "MFN")):
         return "n-network"
     if name.startswith(("MPS", "MPR", "MPT", "MRP", "MCP")):
         return "p-network"
