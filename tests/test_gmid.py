@@ -93,3 +93,11 @@ def test_garbled_sweep_fails(tmp_path):
 def test_failed_simulation_raises(tmp_path):
     with pytest.raises(gmid.spice.SimulationError):
         gmid.spice.run("broken deck\nX1 d g 0 0 nokit_device w=1u l=1u\n.op\n.end\n", tmp_path)
+
+
+def test_each_run_has_one_thread(tmp_path):
+    deck = "\n".join(["one thread", "R1 a 0 1k", "V1 a 0 1", ".control", "op", "echo threads $num_threads",
+                      ".endc", ".end", ""])
+    output = gmid.spice.run(deck, tmp_path)
+    assert "threads 1" in output
+    assert (tmp_path / ".spiceinit").read_text().startswith(gmid.spice.SPICEINIT.read_text().rstrip("\n"))

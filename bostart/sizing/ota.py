@@ -244,12 +244,10 @@ def line_voltages(corner, out=None):
     boost_drop = tables.Device(pmos, boost_w, 0.5, boost_gate, 0.2).vdsat + 0.08
     pcas = corner.vdd - boost_drop - vgs(pmos, *g["boost_cascode"], c["boost_source"] / 2, 0.3, min(boost_drop, 0.4))
     # the harness holds each line's diode at the drain voltage of the devices it feeds
-    nunit = vgs(nmos, *NMOS_FINGER, UNIT, 0.3)
     ndiode = vgs(nmos, *NMOS_FINGER, UNIT, 0.3, 0.3) + 0.3
-    punit = vgs(pmos, *PMOS_FINGER, UNIT, 0.25)
     pdiode = corner.vdd - 0.25 - vgs(pmos, *PMOS_FINGER, UNIT, 0.3, 0.25)
-    del nunit, punit
-    return {"ncas": ncas, "pcas": pcas, "pref": pref, "ndiode": ndiode, "pdiode": pdiode}
+    return {"ncas": ncas, "pcas": pcas, "pref": pref, "ndiode": ndiode, "pdiode": pdiode,
+            "sink_drain": sink_drain}
 
 
 # devices outside the saturation check: switches and the enable inverse run in triode by design
@@ -304,8 +302,13 @@ def harness(corner, netlist, voltages, devices, vicm=0.6, vref=VREF, load=0.5e-1
         f"Vncas ncas 0 {voltages['ncas']:.4f}",
         f"Vpcas pcas 0 {voltages['pcas']:.4f}",
         f"Vpref pref 0 {voltages['pref']:.4f}",
-        f"Einp inp 0 vol='{vicm:g} - (v(outp) - v(outn)) / 2'",
-        f"Einn inn 0 vol='{vicm:g} + (v(outp) - v(outn)) / 2'",
+        f"Einp inp 0 vol='{vicm:g} - (v(feedp) - v(feedn)) / 2 + v(drive)'",
+        f"Einn inn 0 vol='{vicm:g} + (v(feedp) - v(feedn)) / 2 - v(drive)'",
+        "Vdrive drive 0 dc 0 ac 0.5",
+        "Lfeedp outp feedp 1T",
+        "Lfeedn outn feedn 1T",
+        "Cfeedp feedp 0 1T",
+        "Cfeedn feedn 0 1T",
         f"Cp outp 0 {load:g}",
         f"Cn outn 0 {load:g}",
         "X1 " + " ".join(PORTS) + " ota_core",
@@ -317,6 +320,9 @@ def harness(corner, netlist, voltages, devices, vicm=0.6, vref=VREF, load=0.5e-1
         f"let id_in = {probe({'name': 'MIN1', 'model': 'sg13_lv_nmos'})}[ids]",
         "print supply vocm gm_in id_in v(x1.cmcn) v(x1.repn) v(x1.cmcp) v(x1.repp) v(x1.folda) v(x1.boosta)",
         *[f"print {name}" for name in probes],
+        "ac lin 1 10 10",
+        "let dm_gain = abs((v(outp) - v(outn)) / (v(inp) - v(inn)))",
+        "print dm_gain",
         ".endc",
         ".end",
         "",
@@ -328,7 +334,7 @@ def operating_point(corner, folder, netlist, out=None):
     devices = build()
     deck = harness(corner, Path(netlist).resolve(), line_voltages(corner, out), devices)
     printed = spice.values(spice.run(deck, folder))
-    needed = ["supply", "vocm", "gm_in", "id_in"]
+    needed = ["supply", "vocm", "gm_in", "id_in", "dm_gain"]
     margins = {}
     for device in checked(devices):
         vds, vdss = (printed.get(f"{probe(device)}[{name}]") for name in ("vds", "vdss"))
@@ -344,7 +350,8 @@ def operating_point(corner, folder, netlist, out=None):
         worst = min(names, key=margins.get)
         least[part] = (worst, margins[worst])
     return {"corner": corner.name, "cm_error": printed["vocm"] - VREF, "supply": printed["supply"],
-            "gm_in": printed["gm_in"], "id_in": printed["id_in"], "least": least, "margins": margins,
+            "gm_in": printed["gm_in"], "id_in": printed["id_in"], "dm_gain": printed["dm_gain"],
+            "least": least, "margins": margins,
             "lines": {key: printed.get(f"v(x1.{key})") for key in ("cmcn", "repn", "cmcp", "repp", "folda", "boosta")}}
 
 
@@ -360,6 +367,51 @@ def operating_points(corner_names=None, folder=Path("build/ota"), out=None, netl
              for corner in chosen]
     spice.run_many(decks)
     return [operating_point(corner, folder / corner.name, netlist, out) for corner in chosen]
+
+
+def hand_gain(corner, out=None):
+    """Differential gain at DC from the tables, at the biases the sizing aims for.
+
+    The output resistance is the NMOS cascode over its sink in parallel with the PMOS
+    cascode over the fold node, the latter multiplied by the boost amplifier's gain.
+    """
+    load = (lambda device: tables.load(corner.name, device, out)) if out else \
+        (lambda device: tables.load(corner.name, device))
+    nmos, pmos = load("nmos"), load("pmos")
+    lines = line_voltages(corner, out)
+    c, g = CURRENT, GEOMETRY
+    top = max(tables.gmid.VSB)
+
+    def vgs(table, width, length, current, vds, vsb=0.0):
+        return brentq(lambda v: tables.Device(table, width, length, v, vds, vsb).id - current, 0.05, 1.3)
+
+    def device(table, width, length, current, vds, vsb=0.0):
+        vsb = min(max(vsb, 0.0), top)
+        return tables.Device(table, width, length, vgs(table, width, length, current, vds, vsb), vds, vsb)
+
+    down = c["fixed"] + c["section"] - c["tail"] / 2
+    fold = lines["pref"]
+    sink_drain = lines["sink_drain"]
+
+    # down: NMOS cascode over its sink
+    sink = device(nmos, nsource(down)[0], 1.0, down, sink_drain)
+    cascode_n = device(nmos, *g["ncascode"], down, VREF - sink_drain, sink_drain)
+    r_down = (1 + (cascode_n.gm + cascode_n.gmb) / cascode_n.gds) / sink.gds + 1 / cascode_n.gds
+
+    # up: boosted PMOS cascode over the fold node
+    tail = 0.3
+    for _ in range(4):
+        tail = 0.6 - vgs(nmos, *g["input"], c["tail"] / 2, fold - tail, min(tail, top))
+    pair = device(nmos, *g["input"], c["tail"] / 2, fold - tail, tail)
+    fixed = device(pmos, psource(c["fixed"])[0], 0.5, c["fixed"], corner.vdd - fold)
+    section = device(pmos, psource(c["section"])[0], 0.5, c["section"], corner.vdd - fold)
+    cascode_p = device(pmos, *g["pcascode"], down, fold - VREF, corner.vdd - fold)
+    r_fold = 1 / (fixed.gds + section.gds + pair.gds)
+    boost_pair = device(nmos, *g["boost_pair"], c["boost_tail"] / 2, 0.3, 0.3)
+    boost_out = device(nmos, *g["boost_mirror"], c["boost_source"] - c["boost_tail"] / 2, 0.45)
+    boost = boost_pair.gm / boost_out.gds
+    r_up = (1 + boost * (cascode_p.gm + cascode_p.gmb) / cascode_p.gds) * r_fold + 1 / cascode_p.gds
+    return pair.gm * r_up * r_down / (r_up + r_down)
 
 
 def hand_gm(corner, out=None):

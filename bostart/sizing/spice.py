@@ -9,6 +9,7 @@ from pathlib import Path
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+ONE_THREAD = "set num_threads=1"
 FAILURE = re.compile(r"^\s*(error\b|.*\berror:|.*fatal|.*could not find|.*singular matrix|.*timestep too small"
                      r"|.*no convergence|.*unknown (parameter|subckt|model)|.*measure.*failed)", re.IGNORECASE)
 
@@ -26,12 +27,17 @@ def environment():
 
 
 def run(deck, folder, name="deck.sp"):
-    """Write the deck beside the kit's .spiceinit, run it in batch mode and return its output."""
+    """Write the deck beside the kit's .spiceinit, run it in batch mode and return its output.
+
+    The .spiceinit is the kit's with one line added that holds ngspice to one thread.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if not SPICEINIT.is_file():
         raise SimulationError(f"the kit's .spiceinit is missing ({SPICEINIT})")
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    # ngspice's own default is two OpenMP threads whatever OMP_NUM_THREADS says, and two
+    # spinning threads per run on a 2-core machine slowed the table sweeps a hundredfold
+    (folder / ".spiceinit").write_text(SPICEINIT.read_text().rstrip("\n") + "\n" + ONE_THREAD + "\n")
     (folder / name).write_text(deck)
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
