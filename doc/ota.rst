@@ -430,26 +430,32 @@ difference back through an ideal balun and loads each output with 0.5 pF.
 Saturation margin is VDS minus VDSsat minus 50 mV, taken over every device
 but the switches and the inverter, and shown per part of the cell.
 
-==============  ========  ======  =====  =============  ==============  ==============
-corner          CM error  supply  gm in  amplifier      n-network       p-network
-==============  ========  ======  =====  =============  ==============  ==============
-tt              +0.31 mV  216 uA  1.24   25 MSECA       -46 MRNC        9 MPTRP
-ss_cold_low     +15.6 mV  175 uA  1.46   29 MFIXA       23 MRNS         -132 MPTSP
-ss_hot_low      +4.11 mV  194 uA  1.05   30 MFIXA       -75 MRNC        -113 MPTSP
-ff_cold_high    +0.32 mV  245 uA  1.54   2 MSINKA       -11 MRNC        8 MPRP
-ff_hot_high     -1.47 mV  270 uA  1.12   -47 MSINKA     -144 MRNC       -129 MPRP
-sf_cold_low     +8.05 mV  187 uA  1.46   31 MFIXA       22 MRNS         -82 MPTSP
-fs_cold_low     +6.14 mV  192 uA  1.48   29 MSECA       1 MRNC          -114 MPTSP
-==============  ========  ======  =====  =============  ==============  ==============
+==============  ========  ======  =====  =======  =============  ==============  ==============
+corner          CM error  supply  gm in  gain     amplifier      n-network       p-network
+==============  ========  ======  =====  =======  =============  ==============  ==============
+tt              +0.31 mV  216 uA  1.24   64.7 dB  25 MSECA       -46 MRNC        9 MPTRP
+ss_cold_low     +15.6 mV  175 uA  1.46   69.6 dB  29 MFIXA       23 MRNS         -132 MPTSP
+ss_hot_low      +4.11 mV  194 uA  1.05   64.9 dB  30 MFIXA       -75 MRNC        -113 MPTSP
+ff_cold_high    +0.32 mV  245 uA  1.54   64.1 dB  2 MSINKA       -11 MRNC        8 MPRP
+ff_hot_high     -1.47 mV  270 uA  1.12   57.0 dB  -47 MSINKA     -144 MRNC       -129 MPRP
+sf_cold_low     +8.05 mV  187 uA  1.46   68.8 dB  31 MFIXA       22 MRNS         -82 MPTSP
+fs_cold_low     +6.14 mV  192 uA  1.48   68.2 dB  29 MSECA       1 MRNC          -114 MPTSP
+==============  ========  ======  =====  =======  =============  ==============  ==============
 
 gm is in mS and the margins in mV, each with the device that sets it. The
 figures come from ``python3 -m bostart.sizing.ota --op all`` on the commit
 that adds this table. The supply counts the cell alone, not the bias cell.
 
-The supply fits its budget at tt (216 against 260 uA, before the bias cell)
-and at ff_hot_high (270 against 380 uA), and the input pair's gm is at least
-1.05 mS at every corner. It agrees with the tables within 8 % (the
-``ota_gm_in`` rows of ``make study``). The rest misses:
+The gain is the differential gain at 10 Hz with the balun's feedback cut at
+AC by a large inductor. The supply fits its budget at tt (216 against 260 uA,
+before the bias cell) and at ff_hot_high (270 against 380 uA), and the input
+pair's gm is at least 1.05 mS at every corner. It agrees with the tables
+within 8 % (the ``ota_gm_in`` rows of ``make study``). The hand gain (the
+``ota_dm_gain`` rows) takes the NMOS cascode over its sink in parallel with
+the boosted PMOS cascode over the fold node. It agrees within 25 % at five
+corners and misses at ff, where the sinks sit at or past the edge of
+saturation. The gain meets the 63 dB budget at ss_hot_low (64.9 dB) and
+misses the 60 dB row at ff_hot_high (57.0 dB). The rest misses:
 
 - The static CM error meets 0.5 mV at tt and ff_cold_high only. It is worst
   where the p-network is starved (15.6 mV at ss_cold_low), because the
@@ -482,5 +488,37 @@ and the n-network still lowers the sinks' gates (``cmc_nh`` 24 mV below
 ``repnh``), so its own balance lies higher still. Its cancelling replica's
 reference drain sits on the mirror diode (0.45 V) while the real reference
 drains sit on ``cmc_nh`` (0.80 V). Holding that drain at the load's voltage, as the review
-asks (T1), is the next step. The wake transient and the operating point with
-both outputs held at 0 V (the pull-up check of T2) are not run yet.
+asks (T1), is the next step.
+
+Pull-up from 0 V and the first wake
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With both outputs held at 0 V, the p-network's sensing devices take all of
+their tails, the cancelling current pulls ``cmc_p`` down, and the CM section
+pushes its current through the PMOS cascodes (review case T2). Even at
+ss_cold_low, where the p-network is starved at balance, the cancelling
+replica keeps enough current to pull ``cmc_p`` down.
+
+==============  =======================  ====================
+corner          pull-up per output       through MSECA
+==============  =======================  ====================
+tt              544 uA                   557 uA
+ss_cold_low     389 uA                   401 uA
+ss_hot_low      382 uA                   393 uA
+ff_cold_high    667 uA                   680 uA
+ff_hot_high     594 uA                   606 uA
+sf_cold_low     520 uA                   532 uA
+fs_cold_low     440 uA                   453 uA
+==============  =======================  ====================
+
+Every corner clears the 45 uA budget many times over, so the pull-up does
+not rely on the branch current and the bias cell needs no current ratio for
+it. Note that this current flows only while an output is far below vref.
+
+The first wake transient holds both outputs at 0 V (then at vdd) with bench
+switches, raises ``en`` at 20 ns with the bias lines already running, and
+watches the output common mode for 180 ns. At tt and ss_cold_low it never
+settles: the CM loop oscillates with 0.3 to 0.4 V of ripple at about
+40 MHz. The loop has no compensation yet (the paper's M9 and M10 are not
+built), and which node sets its slow pole is not found yet. ``make study``
+prints these figures, from this commit.

@@ -79,3 +79,36 @@ def test_supply(points, corner):
 def test_saturation(points, corner, part):
     name, margin = points[corner]["least"][part]
     assert margin >= 0, f"{name} is {-margin * 1e3:.0f} mV short of VDSsat plus 50 mV"
+
+
+@pytest.fixture(scope="module")
+def pulled(tmp_path_factory):
+    found = ota.pull_up(["ss_cold_low", "fs_cold_low"], tmp_path_factory.mktemp("pull_up"))
+    return {row["corner"]: row for row in found}
+
+
+@pytest.mark.parametrize("corner", ["ss_cold_low", "fs_cold_low"])
+def test_pull_up_from_0_v(pulled, corner):
+    row = pulled[corner]
+    assert row["pull_up"] >= ota.PULL_UP_BUDGET
+    # the CM section carries it through the PMOS cascode, not the fixed source
+    assert row["branches"]["MSECA"] >= ota.PULL_UP_BUDGET
+
+
+def test_wake_runs_and_holds_the_preset(tmp_path):
+    found = ota.wake(["tt"], tmp_path)
+    assert [row["preset"] for row in found] == ["low", "high"]
+    for row in found:
+        assert row["settle"] >= 0
+
+
+@pytest.mark.parametrize("text, expected", [("ripple              =  4.2e-01 from=  1.5e-07 to=  2.0e-07", 0.42),
+                                            ("final               =  3.9e-01", 0.39)])
+def test_measure_lines(text, expected):
+    from bostart.sizing import spice
+    assert spice.measures(text)[text.split()[0]] == pytest.approx(expected)
+
+
+def test_measure_refuses_other_text():
+    from bostart.sizing import spice
+    assert spice.measures("ripple = 0.4 garbage") == {}

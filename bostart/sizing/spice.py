@@ -75,3 +75,16 @@ def values(output):
         if match:
             found[match.group(1).lower()] = float(match.group(2))
     return found
+
+
+MEASURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(\s+(from|at|targ|trig)=.*)?$")
+
+
+def measures(output):
+    """The results of .meas lines, which may carry the interval they were taken over."""
+    found = {}
+    for line in output.splitlines():
+        match = MEASURE.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    return found
