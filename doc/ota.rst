@@ -422,6 +422,38 @@ three voltage lines from the tables.
      - boost amplifiers' reference: the fold nodes' voltage
      - vdd minus the fixed source's VDSsat minus 80 mV
 
+The harness keeps the line currents the same at every corner, so every
+figure below is at tt's line currents. The bias cell will not hold them so
+flat. The supply at ff_hot_high is 270 uA at these currents, against 380 uA
+for the whole block, so the lines may rise there by at most (380 uA minus
+the bias cell's own current) over 270 uA, which is 1.3 times tt for a bias
+cell of 30 uA. The pull-up from 0 V puts no limit on the low end (see below).
+
+Headroom
+~~~~~~~~
+
+The sizing code writes one headroom inequality per branch and per output
+voltage (vref and vref plus and minus 0.2 V) at every corner, from the
+tables, with 50 mV above VDSsat for every device (``python3 -m
+bostart.sizing.ota --headroom``, and ``make study``). A sensing device
+"conducts" when its split tail stays saturated with its gate at the output.
+These fail, each at the corners named in signoff/pending:
+
+- The n sensing devices cut off with their gate at 0.4 V at every corner
+  (0.44 to 0.56 V needed), and the p sensing devices with theirs at 0.8 V.
+  Degeneration between split tails linearises the pair only in the
+  direction in which its sensing gate moves away from its own tail, as the
+  plan notes, so each output low is detected by the p-network alone and each
+  output high by the n-network alone.
+- At the 1.08 V corners the p-network does not work at vref 0.6 V, and the
+  network ranges do not meet: the p-network stops at 0.44 to 0.51 V while the
+  n-network starts at 0.49 to 0.56 V. A vref in between finds both tails
+  starved.
+- At 1.08 V the PMOS source and cascode need 0.32 to 0.41 V with the output
+  at 0.8 V, where 0.28 V is left (review case T3).
+- At ss_hot_low and ff_hot_high the NMOS cascode and sink need 0.45 V with
+  the output at 0.4 V.
+
 Operating point
 ~~~~~~~~~~~~~~~
 

@@ -46,8 +46,9 @@ and say so next to the figure.
 ``make gmid`` ends by comparing one table point with a direct ngspice
 operating point of the same device (tt, L = 0.35 um, VGS = VDS = 0.6 V). ID,
 gm, gds and cgg must agree within 2 %. They agree within 0.05 % for both
-devices (``make gmid`` at commit 52c62b0, 172 s for fourteen tables on eight
-cores).
+devices (``make gmid`` at commit 52c62b0). The fourteen tables took 172 s on
+eight cores there. Each ngspice run now holds to one thread (ngspice starts
+two by default), and CI built them in 27 s on two cores at commit e7deaa5.
 
 Simple amplifier, expressions (5) and (8)
 -----------------------------------------

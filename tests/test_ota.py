@@ -1,6 +1,7 @@
 """ota_core sizes and its operating point in the short form (tt and two extreme corners)."""
 
 import json
+import re
 
 import pytest
 
@@ -112,3 +113,35 @@ def test_measure_lines(text, expected):
 def test_measure_refuses_other_text():
     from bostart.sizing import spice
     assert spice.measures("ripple = 0.4 garbage") == {}
+
+
+def test_short_rows_just_at_and_just_past():
+    rows = [("a", 0.4, 0.300, 0.300), ("b", 0.4, 0.300, 0.299), ("c", 0.6, 0.299, 0.300)]
+    assert ota.short(rows) == [rows[1]]
+    assert ota.short(list(reversed(rows))) == [rows[1]]
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), None, "0.3"])
+def test_short_refuses_garbled_rows(bad):
+    with pytest.raises(ValueError):
+        ota.short([("a", 0.4, 0.3, bad)])
+
+
+def headroom_cases():
+    from bostart.sizing import corners
+    cases = []
+    for corner in SHORT:
+        for name, output, _, _ in ota.headroom(corners.pick([corner])[0]):
+            pending_key = f"bostart:headroom:{ota.key(name, output)}"
+            listed_here = listed(pending_key) and re.search(rf"\b{corner} \d", next(
+                line for line in PENDING.read_text().splitlines() if line.startswith(pending_key + " ")))
+            marks = [pytest.mark.xfail(strict=True, reason=f"listed miss {pending_key}")] if listed_here else []
+            cases.append(pytest.param(corner, name, output, marks=marks, id=f"{corner}-{ota.key(name, output)}"))
+    return cases
+
+
+@pytest.mark.parametrize("corner, name, output", headroom_cases())
+def test_headroom(corner, name, output):
+    from bostart.sizing import corners
+    row = next(row for row in ota.headroom(corners.pick([corner])[0]) if row[:2] == (name, output))
+    assert row[3] >= row[2], f"{row[2]:.3f} V needed, {row[3]:.3f} V there"

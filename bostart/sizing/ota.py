@@ -523,6 +523,86 @@ def hand_gain(corner, out=None):
     return pair.gm * r_up * r_down / (r_up + r_down)
 
 
+SWING = 0.2
+RANGE_MARGIN = 0.05
+
+
+def headroom(corner, out=None):
+    """Headroom inequalities from the tables, per branch and per output voltage.
+
+    Each row is (name, output voltage, needed, available) in volts, and holds when the
+    available voltage is at least the needed one. The network-range row asks that the
+    p-network's highest working vref lie RANGE_MARGIN above the n-network's lowest.
+    """
+    load = (lambda device: tables.load(corner.name, device, out)) if out else \
+        (lambda device: tables.load(corner.name, device))
+    nmos, pmos = load("nmos"), load("pmos")
+    c, g = CURRENT, GEOMETRY
+    top = max(tables.gmid.VSB)
+    down = c["fixed"] + c["section"] - c["tail"] / 2
+
+    def vgs(table, width, length, current, vds, vsb=0.0):
+        vsb = min(max(vsb, 0.0), top)
+        return brentq(lambda v: tables.Device(table, width, length, v, vds, vsb).id - current, 0.05, 1.3)
+
+    def saturation(table, width, length, current, vds, vsb=0.0):
+        vsb = min(max(vsb, 0.0), top)
+        return tables.Device(table, width, length, vgs(table, width, length, current, vds, vsb), vds, vsb).vdsat
+
+    def pair_gate(table, width, length, tail_saturation):
+        """Lowest gate voltage, from the pair's own rail, at which its split tail stays saturated."""
+        source = tail_saturation + MARGIN
+        return source + vgs(table, width, length, c["network_tail"], 0.4, source)
+
+    fixed = saturation(pmos, psource(c["fixed"])[0], 0.5, c["fixed"], 0.2)
+    cascode_p = saturation(pmos, *g["pcascode"], down, 0.3, 0.2)
+    sink = saturation(nmos, nsource(down)[0], 1.0, down, 0.25)
+    cascode_n = saturation(nmos, *g["ncascode"], down, 0.3, 0.25)
+    tail_n = saturation(nmos, *NMOS_FINGER, c["network_tail"], 0.3)
+    tail_p = saturation(pmos, *PMOS_FINGER, c["network_tail"], 0.3)
+    sense_n = pair_gate(nmos, *g["sense_n"], tail_n)
+    sense_p = pair_gate(pmos, *g["sense_p"], tail_p)
+
+    rows = []
+    for output in (VREF - SWING, VREF, VREF + SWING):
+        rows += [
+            ("pmos source and cascode", output, fixed + cascode_p + 2 * MARGIN, corner.vdd - output),
+            ("nmos cascode and sink", output, sink + cascode_n + 2 * MARGIN, output),
+            ("n sensing device conducts", output, sense_n, output),
+            ("p sensing device conducts", output, sense_p, corner.vdd - output),
+        ]
+    n_lowest = sense_n
+    p_highest = corner.vdd - sense_p
+    rows.append(("network ranges meet", VREF, n_lowest + RANGE_MARGIN, p_highest))
+    return rows
+
+
+def short(rows):
+    """The rows whose available voltage is below the needed one."""
+    for name, output, needed, available in rows:
+        for value in (output, needed, available):
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ValueError(f"{name} at {output}: {value!r} is not a number")
+    return [row for row in rows if row[3] < row[2]]
+
+
+def key(name, output):
+    return f"{name.replace(' ', '_')}:{output:.1f}"
+
+
+def headroom_table(corner_names=None, out=None):
+    lines = [f"{'corner':13} {'inequality':28} {'output':>6} {'needed':>7} {'available':>9}"]
+    missed = []
+    for corner in corners.pick(corner_names):
+        rows = headroom(corner, out)
+        failing = short(rows)
+        for row in rows:
+            mark = "  short" if row in failing else ""
+            lines.append(f"{corner.name:13} {row[0]:28} {row[1]:6.2f} {row[2]:7.3f} {row[3]:9.3f}{mark}")
+        missed += [(corner.name, row) for row in failing]
+    return "\n".join(lines), missed
+
+
 def hand_gm(corner, out=None):
     """Input-pair gm from the tables at the pair's design current, VDS 0.6 V and VSB 0.3 V."""
     nmos = tables.load(corner.name, "nmos", out) if out else tables.load(corner.name, "nmos")
@@ -578,6 +658,7 @@ def main(argv=None):
     parser.add_argument("--op", help="comma-separated corners for operating points, or 'all'")
     parser.add_argument("--out", default="build/ota")
     parser.add_argument("--netlist", default=str(NETLIST))
+    parser.add_argument("--headroom", action="store_true", help="print the headroom inequalities")
     options = parser.parse_args(argv)
     path = write_sizes(options.sizes)
     print(f"ota: {len(build())} devices written to {path}")
@@ -589,6 +670,13 @@ def main(argv=None):
             print(f"ota: {error}", file=sys.stderr)
             return 2
         print(table(points))
+    if options.headroom:
+        try:
+            text, _ = headroom_table()
+        except (tables.MissingTable, ValueError) as error:
+            print(f"ota: {error}", file=sys.stderr)
+            return 2
+        print(text)
     return 0
 
 

@@ -24,6 +24,7 @@ def collect(corner_names=None, folder=OUT):
     found += swing.rows(every, Path(folder) / "swing")
     gm_rows, points = ota.rows(every, Path(folder) / "ota")
     print(ota.table(points))
+    print(ota.headroom_table(every)[0])
     print(ota.pull_up_table(ota.pull_up(every, Path(folder) / "pull_up")))
     woken = [name for name in every if name in ota.WAKE_CORNERS]
     if woken:
