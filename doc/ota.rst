@@ -552,5 +552,26 @@ switches, raises ``en`` at 20 ns with the bias lines already running, and
 watches the output common mode for 180 ns. At tt and ss_cold_low it never
 settles: the CM loop oscillates with 0.3 to 0.4 V of ripple at about
 40 MHz. The loop has no compensation yet (the paper's M9 and M10 are not
-built), and which node sets its slow pole is not found yet. ``make study``
-prints these figures, from this commit.
+built).
+
+``make study`` also opens the CM loop at the sensing gates (large inductors
+keep the DC operating point, large capacitors drive the gates in common
+mode) and reads its gain at 1 kHz, its unity-gain frequency and its phase
+margin with 0.5 pF per output:
+
+==============  ==========  =========  ============
+corner          DC gain     UGF        phase margin
+==============  ==========  =========  ============
+tt              67.3 dB     79.0 MHz   -23 deg
+ss_cold_low     65.6 dB     73.3 MHz   -7 deg
+ss_hot_low      64.4 dB     59.8 MHz   -13 deg
+ff_cold_high    68.6 dB     103.7 MHz  -31 deg
+ff_hot_high     59.8 dB     79.5 MHz   -28 deg
+sf_cold_low     68.4 dB     80.3 MHz   -15 deg
+fs_cold_low     67.3 dB     82.0 MHz   -17 deg
+==============  ==========  =========  ============
+
+The loop is negative feedback at DC at every corner, but it has no phase
+margin, and which nodes set its slow poles is not pinned down yet. The
+figures in this section come from ``make study`` on the commit that adds
+the table.

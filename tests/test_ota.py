@@ -145,3 +145,25 @@ def test_headroom(corner, name, output):
     from bostart.sizing import corners
     row = next(row for row in ota.headroom(corners.pick([corner])[0]) if row[:2] == (name, output))
     assert row[3] >= row[2], f"{row[2]:.3f} V needed, {row[3]:.3f} V there"
+
+
+@pytest.fixture(scope="module")
+def loop_tt(tmp_path_factory):
+    return ota.cm_loop(["tt"], tmp_path_factory.mktemp("cm_loop"))[0]
+
+
+def test_cm_loop_is_negative_feedback_with_gain(loop_tt):
+    assert loop_tt["dc_gain"] > 100
+    assert 1e6 < loop_tt["ugf"] < 1e10
+
+
+@pytest.mark.parametrize("corner", [case("bostart:op:cm_loop", "tt")])
+def test_cm_loop_phase_margin(loop_tt, corner):
+    assert loop_tt["phase_margin"] >= 45
+
+
+def test_opened_netlist_moves_only_the_sensing_gates():
+    text = ota.opened(ota.build())
+    gates = {line.split()[0]: line.split()[2] for line in text.splitlines() if line.startswith("XM")}
+    assert {name for name, gate in gates.items() if gate.startswith("sense")} == {f"X{name}" for name in ota.SENSING}
+    assert text.splitlines()[0].split()[-2:] == ["sensep", "sensen"]

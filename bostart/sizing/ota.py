@@ -523,6 +523,87 @@ def hand_gain(corner, out=None):
     return pair.gm * r_up * r_down / (r_up + r_down)
 
 
+# sensing devices whose gates are cut from the outputs to open the CM loop
+SENSING = {"MNSP": "sensep", "MPSP": "sensep", "MNSN": "sensen", "MPSN": "sensen"}
+
+
+def opened(devices):
+    """The cell as a subcircuit with the sensing gates on two extra ports, sensep and sensen."""
+    lines = [f".subckt ota_core_open {' '.join(PORTS)} sensep sensen"]
+    for device in devices:
+        pins = dict(device["pins"])
+        if device["name"] in SENSING:
+            pins["g"] = SENSING[device["name"]]
+        if device["model"] == "rppd":
+            lines.append(f"X{device['name']} {pins['p']} {pins['n']} {pins['bn']} rppd "
+                         f"w={device['w']:g}u l={device['l']:g}u m=1 b={device['b']}")
+        else:
+            lines.append(f"X{device['name']} {pins['d']} {pins['g']} {pins['s']} {pins['b']} {device['model']} "
+                         f"w={device['w']:g}u l={device['l']:g}u ng={device['ng']} m=1")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def cm_loop(corner_names, folder, out=None, load=LOAD):
+    """CM loop gain with the loop opened at the sensing gates: DC gain, unity-gain frequency, phase margin.
+
+    Large inductors tie the sensing gates to the outputs at DC, and large capacitors drive
+    them in common mode at AC, so the operating point is the closed loop's.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "ota_core_open.spice"
+    netlist.write_text(opened(build()))
+    chosen = corners.pick(corner_names)
+    decks = []
+    for corner in chosen:
+        lines = circuit(corner, netlist.resolve(), line_voltages(corner, out))
+        lines[-1] = "X1 " + " ".join(PORTS) + " sensep sensen ota_core_open"
+        lines += [
+            f"Cp outp 0 {load:g}",
+            f"Cn outn 0 {load:g}",
+            "Lsensep outp sensep 1T",
+            "Lsensen outn sensen 1T",
+            "Csensep sensep cmdrive 1T",
+            "Csensen sensen cmdrive 1T",
+            "Vcm cmdrive 0 dc 0 ac 1",
+            ".control",
+            "op",
+            "ac dec 40 1e3 1e10",
+            "let loop = -(v(outp) + v(outn)) / 2",
+            "let magnitude = abs(loop)",
+            "let phase = 180 / pi * cph(loop)",
+            "meas ac dc_gain find magnitude at=1e3",
+            "meas ac dc_phase find phase at=1e3",
+            "meas ac ugf when magnitude=1 fall=1",
+            "meas ac phase_at_ugf find phase when magnitude=1 fall=1",
+            ".endc",
+            ".end",
+            "",
+        ]
+        decks.append(("\n".join(lines), folder / corner.name))
+    found = []
+    for corner, output in zip(chosen, spice.run_many(decks)):
+        printed = spice.measures(output)
+        missing = [name for name in ("dc_gain", "dc_phase", "ugf", "phase_at_ugf") if name not in printed]
+        if missing:
+            raise spice.SimulationError(f"{folder / corner.name}: the CM loop run printed no {', '.join(missing)}")
+        if abs(printed["dc_phase"]) > 45:
+            raise spice.SimulationError(f"{folder / corner.name}: the CM loop is not negative feedback at DC "
+                                        f"(phase {printed['dc_phase']:.0f} deg)")
+        found.append({"corner": corner.name, "dc_gain": printed["dc_gain"], "ugf": printed["ugf"],
+                      "phase_margin": 180 + printed["phase_at_ugf"]})
+    return found
+
+
+def cm_loop_table(found):
+    lines = [f"{'corner':13} {'CM DC gain':>11} {'UGF':>10} {'phase margin':>13}"]
+    for row in found:
+        lines.append(f"{row['corner']:13} {20 * math.log10(row['dc_gain']):8.1f} dB {row['ugf'] / 1e6:6.1f} MHz "
+                     f"{row['phase_margin']:9.0f} deg")
+    return "\n".join(lines)
+
+
 SWING = 0.2
 RANGE_MARGIN = 0.05
 

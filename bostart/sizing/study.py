@@ -26,6 +26,7 @@ def collect(corner_names=None, folder=OUT):
     print(ota.table(points))
     print(ota.headroom_table(every)[0])
     print(ota.pull_up_table(ota.pull_up(every, Path(folder) / "pull_up")))
+    print(ota.cm_loop_table(ota.cm_loop(every, Path(folder) / "cm_loop")))
     woken = [name for name in every if name in ota.WAKE_CORNERS]
     if woken:
         print(ota.wake_table(ota.wake(woken, Path(folder) / "wake")))
