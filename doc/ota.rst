@@ -572,6 +572,26 @@ fs_cold_low     67.3 dB     82.0 MHz   -17 deg
 ==============  ==========  =========  ============
 
 The loop is negative feedback at DC at every corner, but it has no phase
-margin, and which nodes set its slow poles is not pinned down yet. The
-figures in this section come from ``make study`` on the commit that adds
-the table.
+margin. The figures in this section come from ``make study`` on the commit
+that adds the table.
+
+``python3 -m bostart.sizing.ota --cm-nodes tt`` shows where the slow poles
+sit. Each node's response to the common-mode drive falls 3 dB at:
+
+========  ==========
+node      -3 dB
+========  ==========
+cmc_p     5.0 MHz
+repp      5.1 MHz
+cmc_nh    44.6 MHz
+repnh     49.7 MHz
+cmc_n     38.9 MHz
+========  ==========
+
+``cmc_p`` carries the gates of both CM sections (2 x 32/0.5 um) through
+100 kOhm, and ``repp`` moves with it, so the replica node is no AC ground.
+That pole sits an order of magnitude below the unity-gain frequency, and the
+n side's follower nodes sit at half of it. The loop needs its load nodes
+well above 120 MHz, so the next sizing must drive the sections through a
+buffer or from a much smaller load, and give the replica nodes a low
+impedance.

@@ -167,3 +167,9 @@ def test_opened_netlist_moves_only_the_sensing_gates():
     gates = {line.split()[0]: line.split()[2] for line in text.splitlines() if line.startswith("XM")}
     assert {name for name, gate in gates.items() if gate.startswith("sense")} == {f"X{name}" for name in ota.SENSING}
     assert text.splitlines()[0].split()[-2:] == ["sensep", "sensen"]
+
+
+def test_cm_node_poles_are_found(tmp_path):
+    poles = ota.cm_nodes("tt", tmp_path)
+    for node in ("cmcnh", "cmcn", "cmcp"):
+        assert poles[node] is not None and 1e5 < poles[node] < 1e10, node

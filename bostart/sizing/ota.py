@@ -596,6 +596,34 @@ def cm_loop(corner_names, folder, out=None, load=LOAD):
     return found
 
 
+CM_NODES = ("cmcnh", "cmcn", "cmcp", "repnh", "repp", "folda", "sinka")
+
+
+def cm_nodes(corner_name, folder, out=None, load=LOAD):
+    """Each CM-loop node's -3 dB frequency with the loop opened at the sensing gates.
+
+    The response of every node to the common-mode drive is read from 1 kHz up, and the
+    first frequency where it falls 3 dB below its 1 kHz value is returned, or None.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "ota_core_open.spice"
+    netlist.write_text(opened(build()))
+    corner = corners.pick([corner_name])[0]
+    lines = circuit(corner, netlist.resolve(), line_voltages(corner, out))
+    lines[-1] = "X1 " + " ".join(PORTS) + " sensep sensen ota_core_open"
+    lines += [f"Cp outp 0 {load:g}", f"Cn outn 0 {load:g}", "Lsensep outp sensep 1T", "Lsensen outn sensen 1T",
+              "Csensep sensep cmdrive 1T", "Csensen sensen cmdrive 1T", "Vcm cmdrive 0 dc 0 ac 1",
+              ".control", "op", "ac dec 40 1e3 1e10"]
+    for node in CM_NODES:
+        lines += [f"let gain_{node} = abs(v(x1.{node}))",
+                  f"let corner_{node} = gain_{node}[0] / sqrt(2)",
+                  f"meas ac pole_{node} when gain_{node}=corner_{node} fall=1"]
+    lines += [".endc", ".end", ""]
+    printed = spice.measures(spice.run("\n".join(lines), folder))
+    return {node: printed.get(f"pole_{node}") for node in CM_NODES}
+
+
 def cm_loop_table(found):
     lines = [f"{'corner':13} {'CM DC gain':>11} {'UGF':>10} {'phase margin':>13}"]
     for row in found:
@@ -740,6 +768,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/ota")
     parser.add_argument("--netlist", default=str(NETLIST))
     parser.add_argument("--headroom", action="store_true", help="print the headroom inequalities")
+    parser.add_argument("--cm-nodes", metavar="CORNER", help="print each CM-loop node's -3 dB frequency")
     options = parser.parse_args(argv)
     path = write_sizes(options.sizes)
     print(f"ota: {len(build())} devices written to {path}")
@@ -758,6 +787,15 @@ def main(argv=None):
             print(f"ota: {error}", file=sys.stderr)
             return 2
         print(text)
+    if options.cm_nodes:
+        try:
+            poles = cm_nodes(options.cm_nodes, Path(options.out) / "cm_nodes")
+        except (spice.SimulationError, tables.MissingTable, ValueError) as error:
+            print(f"ota: {error}", file=sys.stderr)
+            return 2
+        for node, frequency in poles.items():
+            shown = "no -3 dB point below 10 GHz" if frequency is None else f"{frequency / 1e6:.1f} MHz"
+            print(f"{node:8} {shown}")
     return 0
 
 
