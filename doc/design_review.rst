@@ -343,6 +343,103 @@ The reviewer did not check the stability of either loop, the boost
 amplifiers, the offset from the split tails, the run time of the wake bench
 on extracted netlists, or which way the start-up reset pulls each node.
 
+Review of the first sizing
+--------------------------
+
+The first sizing of ``ota_core`` changes the plan in two places: the
+n-network's load drives the sinks through a source follower, and the
+cancelling replica is one pair of its network with a sensing device,
+mirrored 1 to 2. One reviewer with no part in the sizing read the
+specification, the plan and doc/ota.rst, and worked cases in ngspice on the
+schematic netlist of commit f42350b, in the sizing's own harness (ideal line
+currents, ideal balun, 0.5 pF per output). The figures below are the
+reviewer's. None of the faults is fixed yet, and each stays on the pending
+list as ``bostart:review:u1`` to ``u5``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 24 14 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Suggested fix
+     - Covering test or run
+     - Status
+   * - U1
+     - At the ``en`` edge the source-leg switches move the parked source
+       nodes to the rails (``topa`` from 0.83 V, ``swtail`` and the others
+       from 0.37 to 0.47 V), and the sources' gate capacitance kicks
+       ``nbias`` by about -100 mV and ``pbias`` by +100 to +170 mV. The lines
+       recover slowly from their 3 uA diodes. At tt the fixed sources carry
+       5 to 14 uA instead of about 46 uA for the first 10 ns, and the output
+       CM reaches 0.5 V from 0 V at 50.9 ns, against 20.0 ns with stiff
+       lines (73.9 against 23.1 ns at ss_cold_low).
+     - high
+     - Keep the parked source nodes near their running voltage, or give the
+       bias cell low-impedance line buffers, then rerun the wake with the
+       real bias cell's line impedance.
+     - ``wake`` from power-down with the bias cell, every corner.
+     - Open.
+   * - U2
+     - Even with stiff lines, the wake from 0 V has a dead time of 11 to
+       15 ns. In power-down the fold nodes float down to 0.21 to 0.36 V, the
+       edge kicks ``cmc_p`` above ``repp``, and only the cancelling current
+       (about 6 uA) pulls it back down through the sections' gates. The CM
+       section carries 6 to 17 uA 5 ns after the edge, where the DC pull-up
+       check shows 389 to 557 uA, and the output CM reaches 0.5 V at 17 to
+       23 ns at tt and the 1.08 V corners.
+     - high
+     - Drive ``cmc_p`` through a buffer with a strong pull-down, park the
+       fold nodes near their running voltage, and check the pull-up in a
+       transient as well as at DC.
+     - ``wake`` from 0 V at every corner.
+     - Open.
+   * - U3
+     - The differential loop has 37 to 58 deg of phase margin against the
+       60 deg row (tt 204 MHz and 48.5 deg, ss_cold_low 212 MHz and 37.0
+       deg). Holding the boost amplifiers' outputs at AC raises it by 6 to
+       14 deg, so the boost loops cost that much, and a pole near 200 to
+       300 MHz remains, most likely the fold node. The boost amplifier's own
+       gain falls 3 dB by about 100 kHz, far below the main amplifier's
+       unity-gain frequency, where the plan wants it above.
+     - high
+     - Size the boost amplifiers for a unity-gain frequency above the main
+       amplifier's, and move the fold-node pole up.
+     - ``dm_loop`` at every corner.
+     - Open.
+   * - U4
+     - With the outputs at vref plus and minus 0.2 V the output CM moves by
+       7 to 74 mV (ss_cold_low +15.6 to +74.1 mV, with the sinks and
+       sections going from 16 to about 49 uA each). The p-network, starved
+       at balance, wakes on the low output and pulls ``cmc_p`` down while
+       the n-network pushes ``cmc_nh`` up. With the p-network's tails cut,
+       the n-network alone moves the CM by only 1 to 2.5 mV.
+     - high
+     - Make each network's detection symmetric about its balance, or keep
+       the p-network out where it is starved.
+     - ``swing`` at every corner (3 mV row, 2 mV budget).
+     - Open.
+   * - U5
+     - At the ends of the vref sweep (0.35 and 0.85 V) the CM error is 18 to
+       82 mV, and at ff_hot_high with vref 0.35 V the CM section carries
+       106 uA (24 uA by design) and the cell draws 370 uA. The cancelling
+       replicas' reference drains do not follow the real ones, so the
+       cancelling current does not collapse together with its network. With
+       ideal held drains (the fix of T1) the worst ends fall to 4 to 9 mV.
+     - medium
+     - Build T1, then find the remaining 4 to 9 mV.
+     - ``vref_sweep`` (stretch row cm_error, 3 mV).
+     - Open.
+
+The reviewer found no fault in power-down (2.7 nA at tt with the lines
+running, every path from vdd to vss ending at an off switch), in the n-side
+follower at DC over the whole vref sweep and at the stated swing, or in the
+way each network's real and cancelling currents collapse together when the
+network is starved at 0.35 and 0.85 V (the p-network at ss_cold_low, the
+n-network at ss_cold_low). Not checked: mismatch, noise, PSRR, the real bias
+cell, extracted netlists, the second wake and differential slewing.
+
 Planted faults that survived
 ----------------------------
 

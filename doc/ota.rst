@@ -427,7 +427,8 @@ figure below is at tt's line currents. The bias cell will not hold them so
 flat. The supply at ff_hot_high is 270 uA at these currents, against 380 uA
 for the whole block, so the lines may rise there by at most (380 uA minus
 the bias cell's own current) over 270 uA, which is 1.3 times tt for a bias
-cell of 30 uA. The pull-up from 0 V puts no limit on the low end (see below).
+cell of 30 uA. The pull-up from 0 V at DC puts no limit on the low end (see
+below), but the transient case is still open.
 
 Headroom
 ~~~~~~~~
@@ -543,9 +544,11 @@ sf_cold_low     520 uA                   532 uA
 fs_cold_low     440 uA                   453 uA
 ==============  =======================  ====================
 
-Every corner clears the 45 uA budget many times over, so the pull-up does
-not rely on the branch current and the bias cell needs no current ratio for
-it. Note that this current flows only while an output is far below vref.
+Every corner clears the 45 uA budget many times over at DC. Note that this
+current flows only while an output is far below vref, and that in the wake
+the section turns on only slowly, because the cancelling current alone pulls
+``cmc_p`` down (review case U2). Whether the pull-up relies on the branch
+current in the transient is therefore still open.
 
 The first wake transient holds both outputs at 0 V (then at vdd) with bench
 switches, raises ``en`` at 20 ns with the bias lines already running, and
