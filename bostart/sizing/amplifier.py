@@ -69,9 +69,7 @@ def deck(corner):
 
 def hand(corner, out=None):
     """Gains from the tables at the operating point that the tables give for this sizing."""
-    load = (lambda device: tables.load(corner.name, device, out)) if out else \
-        (lambda device: tables.load(corner.name, device))
-    nmos, pmos = load("nmos"), load("pmos")
+    nmos, pmos = tables.devices(corner.name, out)
     itail, vicm, vocm = BIAS["itail"], BIAS["vicm"], BIAS["vocm"]
 
     def current(table, width, length, vgs, vds, vsb=0.0):

@@ -6,8 +6,6 @@ import math
 import sys
 from pathlib import Path
 
-from scipy.optimize import brentq
-
 from bostart.sizing import corners, spice, tables
 
 ROOT = corners.ROOT
@@ -223,12 +221,9 @@ def write_sizes(path=SIZES):
 
 def line_voltages(corner, out=None):
     """Cascode and boost reference voltages that the bias cell will make, from the tables."""
-    load = (lambda device: tables.load(corner.name, device, out)) if out else \
-        (lambda device: tables.load(corner.name, device))
-    nmos, pmos = load("nmos"), load("pmos")
+    nmos, pmos = tables.devices(corner.name, out)
 
-    def vgs(table, width, length, current, vds, vsb=0.0):
-        return brentq(lambda v: tables.Device(table, width, length, v, vds, vsb).id - current, 0.05, 1.3)
+    vgs = tables.gate
 
     c, g = CURRENT, GEOMETRY
     down = c["fixed"] + c["section"] - c["tail"] / 2
@@ -484,15 +479,12 @@ def hand_gain(corner, out=None):
     The output resistance is the NMOS cascode over its sink in parallel with the PMOS
     cascode over the fold node, the latter multiplied by the boost amplifier's gain.
     """
-    load = (lambda device: tables.load(corner.name, device, out)) if out else \
-        (lambda device: tables.load(corner.name, device))
-    nmos, pmos = load("nmos"), load("pmos")
+    nmos, pmos = tables.devices(corner.name, out)
     lines = line_voltages(corner, out)
     c, g = CURRENT, GEOMETRY
     top = max(tables.gmid.VSB)
 
-    def vgs(table, width, length, current, vds, vsb=0.0):
-        return brentq(lambda v: tables.Device(table, width, length, v, vds, vsb).id - current, 0.05, 1.3)
+    vgs = tables.gate
 
     def device(table, width, length, current, vds, vsb=0.0):
         vsb = min(max(vsb, 0.0), top)
@@ -643,16 +635,13 @@ def headroom(corner, out=None):
     available voltage is at least the needed one. The network-range row asks that the
     p-network's highest working vref lie RANGE_MARGIN above the n-network's lowest.
     """
-    load = (lambda device: tables.load(corner.name, device, out)) if out else \
-        (lambda device: tables.load(corner.name, device))
-    nmos, pmos = load("nmos"), load("pmos")
+    nmos, pmos = tables.devices(corner.name, out)
     c, g = CURRENT, GEOMETRY
     top = max(tables.gmid.VSB)
     down = c["fixed"] + c["section"] - c["tail"] / 2
 
     def vgs(table, width, length, current, vds, vsb=0.0):
-        vsb = min(max(vsb, 0.0), top)
-        return brentq(lambda v: tables.Device(table, width, length, v, vds, vsb).id - current, 0.05, 1.3)
+        return tables.gate(table, width, length, current, vds, min(max(vsb, 0.0), top))
 
     def saturation(table, width, length, current, vds, vsb=0.0):
         vsb = min(max(vsb, 0.0), top)
@@ -714,10 +703,10 @@ def headroom_table(corner_names=None, out=None):
 
 def hand_gm(corner, out=None):
     """Input-pair gm from the tables at the pair's design current, VDS 0.6 V and VSB 0.3 V."""
-    nmos = tables.load(corner.name, "nmos", out) if out else tables.load(corner.name, "nmos")
+    nmos, _ = tables.devices(corner.name, out)
     width, length = GEOMETRY["input"]
     current = CURRENT["tail"] / 2
-    vgs = brentq(lambda v: tables.Device(nmos, width, length, v, 0.6, 0.3).id - current, 0.05, 1.3)
+    vgs = tables.gate(nmos, width, length, current, 0.6, 0.3)
     return tables.Device(nmos, width, length, vgs, 0.6, 0.3).gm
 
 

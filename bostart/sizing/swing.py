@@ -229,9 +229,7 @@ def cascodes(corner, nmos, pmos):
     return vcn, vcp
 
 
-def gate(table, width, length, current, vds, vsb=0.0):
-    """The gate-source voltage at which a device carries the current."""
-    return brentq(lambda v: tables.Device(table, width, length, v, vds, vsb).id - current, 0.05, 1.3)
+gate = tables.gate
 
 
 def diode(table, width, length, current):
@@ -258,9 +256,7 @@ def edge(table, width, length, current, drain, source=None):
 
 
 def hand(corner, out=None):
-    load = (lambda device: tables.load(corner.name, device, out)) if out else \
-        (lambda device: tables.load(corner.name, device))
-    nmos, pmos = load("nmos"), load("pmos")
+    nmos, pmos = tables.devices(corner.name, out)
     vdd, inet, margin = corner.vdd, BIAS["inetwork"], MARGIN
     half = corner.vdd / 2
 
@@ -313,9 +309,7 @@ def rows(corner_names=CORNERS, folder=Path("build/study/swing"), out=None):
     chosen = corners.pick(list(corner_names))
     jobs, biases = [], {}
     for corner in chosen:
-        load = (lambda device: tables.load(corner.name, device, out)) if out else \
-            (lambda device: tables.load(corner.name, device))
-        biases[corner.name] = cascodes(corner, load("nmos"), load("pmos"))
+        biases[corner.name] = cascodes(corner, *tables.devices(corner.name, out))
         for kind in KINDS:
             jobs.append((deck(corner, kind, biases[corner.name]), Path(folder) / corner.name / kind))
     outputs = spice.run_many(jobs)

@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from pygmid import Lookup
+from scipy.optimize import brentq
 
 from bostart.sizing import corners, gmid, spice
 
@@ -18,6 +19,17 @@ def load(corner_name, device, out=gmid.OUT):
     if not path.is_file():
         raise MissingTable(f"no {device} table for {corner_name} at {path}; run make gmid")
     return Lookup(str(path))
+
+
+def devices(corner_name, out=None):
+    """The nmos and pmos tables of one corner."""
+    out = out or gmid.OUT
+    return load(corner_name, "nmos", out), load(corner_name, "pmos", out)
+
+
+def gate(table, width_um, length_um, current, vds, vsb=0.0):
+    """The gate-source voltage at which a device carries the current."""
+    return brentq(lambda v: Device(table, width_um, length_um, v, vds, vsb).id - current, 0.05, 1.3)
 
 
 class Device:
