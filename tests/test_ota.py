@@ -173,3 +173,48 @@ def test_cm_node_poles_are_found(tmp_path):
     poles = ota.cm_nodes("tt", tmp_path)
     for node in ("cmcnh", "cmcn", "cmcp"):
         assert poles[node] is not None and 1e5 < poles[node] < 1e10, node
+
+
+def waveform(errors, step=1e-9):
+    return [index * step for index in range(len(errors))], errors
+
+
+def test_settling_time_is_the_last_exit_from_the_band():
+    errors = [0.5] * 21 + [0.01, 0.002, 0.0011, 0.0009, 0.0012] + [0.0005] * 80
+    times, errors = waveform(errors)
+    found = ota.settling(times, errors, edge=20e-9, band=1e-3, tail=50e-9)
+    assert found["settle"] == pytest.approx(26e-9 - 20e-9)
+
+
+def test_settling_just_inside_and_just_past_the_band():
+    times, inside = waveform([0.5] * 21 + [0.000999] * 80)
+    assert ota.settling(times, inside, edge=20e-9)["settle"] == pytest.approx(1e-9)
+    times, outside = waveform([0.5] * 21 + [0.001001] * 80)
+    assert ota.settling(times, outside, edge=20e-9)["settle"] == float("inf")
+
+
+def test_ripple_in_the_tail_means_no_settling():
+    times, errors = waveform([0.5] * 21 + [0.0002, 0.0014] * 40)
+    assert ota.settling(times, errors, edge=20e-9)["settle"] == float("inf")
+
+
+@pytest.mark.parametrize("times, errors", [
+    ([], []),
+    ([0, 1e-9], [0.5]),
+    ([0, 2e-9, 1e-9] + [3e-9 + index * 1e-9 for index in range(80)], [0.5] * 83),
+    ([index * 1e-9 for index in range(30)], [0.5] * 30),
+    ([index * 1e-9 for index in range(101)], [0.05] * 101),
+    ([index * 1e-9 for index in range(101)], [0.5] * 50 + [float("nan")] + [0.0] * 50),
+])
+def test_settling_refuses_a_bad_waveform(times, errors):
+    with pytest.raises(ValueError):
+        ota.settling(times, errors, edge=20e-9)
+
+
+def test_missing_or_garbled_waveform_file_fails(tmp_path):
+    from bostart.sizing import spice
+    with pytest.raises(spice.SimulationError):
+        ota.read_error(tmp_path / "error.txt")
+    (tmp_path / "error.txt").write_text("0 0.5\n1e-9 garbage\n")
+    with pytest.raises(spice.SimulationError):
+        ota.read_error(tmp_path / "error.txt")

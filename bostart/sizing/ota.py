@@ -393,10 +393,8 @@ def wake_deck(corner, netlist, voltages, preset, load=LOAD):
         ".control",
         f"tran 0.05n {WAKE_STOP:g} 0 0.05n",
         f"let error = abs((v(outp) + v(outn)) / 2 - {VREF:g})",
-        f"meas tran at_edge find error at={edge:g}",
-        f"meas tran final find error at={WAKE_STOP:g}",
-        f"meas tran last_out when error={BAND:g} cross=last",
-        f"meas tran ripple pp error from={WAKE_STOP - 50e-9:g} to={WAKE_STOP:g}",
+        "linearize error",
+        "wrdata error.txt error",
         ".endc",
         ".end",
         "",
@@ -413,25 +411,59 @@ def wake(corner_names, folder, out=None, netlist=NETLIST):
         for name, preset in (("low", 0.0), ("high", corner.vdd)):
             jobs.append((corner, name, (wake_deck(corner, Path(netlist).resolve(), voltages, preset),
                                         folder / corner.name / name)))
-    outputs = spice.run_many([job for _, _, job in jobs])
+    spice.run_many([job for _, _, job in jobs])
     found = []
-    for (corner, name, (_, where)), output in zip(jobs, outputs):
-        printed = spice.measures(output)
-        if "final" not in printed or "at_edge" not in printed:
-            raise spice.SimulationError(f"{where}: the wake run printed no CM error")
-        if printed["at_edge"] < 0.1:
-            raise spice.SimulationError(f"{where}: the outputs were not held at the preset at the en edge")
-        if "ripple" not in printed:
-            raise spice.SimulationError(f"{where}: the wake run printed no ripple")
-        if printed["final"] > BAND or printed["ripple"] > BAND:
-            settle = math.inf
-        elif "last_out" in printed:
-            settle = printed["last_out"] - WAKE_EDGE
-        else:
-            settle = 0.0
-        found.append({"corner": corner.name, "preset": name, "settle": settle, "final": printed["final"],
-                      "ripple": printed["ripple"]})
+    for corner, name, (_, where) in jobs:
+        times, errors = read_error(Path(where) / "error.txt")
+        found.append({"corner": corner.name, "preset": name, **settling(times, errors)})
     return found
+
+
+def read_error(path):
+    """Time and CM error columns of a wrdata file."""
+    if not path.is_file():
+        raise spice.SimulationError(f"{path}: no such file")
+    times, errors = [], []
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        try:
+            time, error = (float(word) for word in line.split())
+        except ValueError:
+            raise spice.SimulationError(f"{path}: unparsed line {line.strip()!r}") from None
+        times.append(time)
+        errors.append(error)
+    return times, errors
+
+
+def settling(times, errors, edge=WAKE_EDGE, band=BAND, tail=50e-9):
+    """Settling time after the edge into the band, the final error and the peak-to-peak of the last tail.
+
+    The settling time runs to the first sample after the last one outside the band.
+    The settling time is infinite when the error ends outside the band or still moves by
+    more than the band over the last tail of the run. The outputs must have been held at
+    their preset, at least 0.1 V from vref, at the edge.
+    """
+    if len(times) < 2 or len(times) != len(errors):
+        raise ValueError("no CM error waveform")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError("the waveform's times do not rise")
+    if not all(math.isfinite(value) for value in errors):
+        raise ValueError("a non-finite CM error")
+    if not times[0] <= edge < times[-1] - tail:
+        raise ValueError("the waveform does not span the edge and the tail")
+    at_edge = next(error for time, error in zip(times, errors) if time >= edge)
+    if at_edge < 0.1:
+        raise ValueError(f"the outputs were not held at their preset at the edge (CM error {at_edge:.3f} V)")
+    last = [error for time, error in zip(times, errors) if time >= times[-1] - tail]
+    ripple = max(last) - min(last)
+    final = errors[-1]
+    if final > band or ripple > band:
+        settle = math.inf
+    else:
+        outside = [index for index, (time, error) in enumerate(zip(times, errors)) if time >= edge and error > band]
+        settle = (times[outside[-1] + 1] - edge) if outside else 0.0
+    return {"settle": settle, "final": final, "ripple": ripple}
 
 
 def operating_point(corner, output, folder):
