@@ -1,12 +1,13 @@
 Design review
 =============
 
-The architecture plan of the OTA and its bias cell has been reviewed twice,
-both times before any sizing. The first review worked concrete cases in
-ngspice with the kit's models on stand-in sizings, because the plan had no
-sizes yet. Its figures are therefore estimates of the plan and not of our
-design. The plan was changed for each of its findings, and no limit of the
-specification was eased.
+The architecture plan of the OTA and its bias cell went through three
+reviews before any sizing, and the first sizing of ``ota_core`` through one
+more. The first review worked concrete cases in ngspice with the kit's models
+on stand-in sizings, because the plan had no sizes yet. Its figures are
+therefore estimates of the plan and not of our design. The plan was changed
+for each finding of the first three reviews, and no limit of the
+specification was eased. The findings on the first sizing are still open.
 
 Each row names the test or run that must cover the case, and marks it not
 built yet where that test does not exist.
