@@ -6,6 +6,7 @@ from collections import Counter
 
 import klayout.db as db
 
+from bostart import spicetext
 from bostart.checks.ring import CannotCheck, Where, flat, merged, read_layout
 
 NAME = "fingers"
@@ -110,19 +111,10 @@ def spice_lines(path):
         raise CannotCheck("no such file") from None
     except (UnicodeDecodeError, IsADirectoryError) as error:
         raise CannotCheck(f"not a text netlist ({type(error).__name__})") from None
-    lines = []
-    for index, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise CannotCheck(f"line {index}: continuation with nothing to continue")
-            start, previous = lines[-1]
-            lines[-1] = (start, previous + " " + line[1:].strip())
-            continue
-        lines.append((index, line))
-    return lines
+    try:
+        return spicetext.logical_lines(text)
+    except spicetext.Continuation as error:
+        raise CannotCheck(str(error)) from None
 
 
 def device(tokens, where):

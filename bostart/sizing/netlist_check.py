@@ -6,6 +6,7 @@ import sys
 from decimal import Decimal
 from pathlib import Path
 
+from bostart import spicetext
 from bostart.sizing.schematic import MODELS, SIZES, BadSizes, read_cell
 
 NAME = "netlist_check"
@@ -39,19 +40,10 @@ def logical_lines(path):
         text = path.read_text(encoding="utf-8")
     except UnicodeDecodeError:
         raise CannotCheck(f"{path}: not a text netlist") from None
-    lines = []
-    for index, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise CannotCheck(f"{path}:{index}: continuation with nothing to continue")
-            start, previous = lines[-1]
-            lines[-1] = (start, previous + " " + line[1:].strip())
-            continue
-        lines.append((index, line))
-    return lines
+    try:
+        return spicetext.logical_lines(text)
+    except spicetext.Continuation as error:
+        raise CannotCheck(f"{path}:{error.line}: continuation with nothing to continue") from None
 
 
 def instance(tokens, where):

@@ -568,29 +568,41 @@ def opened(devices):
     return "\n".join(lines) + "\n"
 
 
-def cm_loop(corner_names, folder, out=None, load=LOAD):
-    """CM loop gain with the loop opened at the sensing gates: DC gain, unity-gain frequency, phase margin.
+def open_loop(corner, netlist, out=None, load=LOAD):
+    """The harness with the loop opened at the sensing gates, up to the control section.
 
     Large inductors tie the sensing gates to the outputs at DC, and large capacitors drive
     them in common mode at AC, so the operating point is the closed loop's.
     """
+    lines = circuit(corner, netlist, line_voltages(corner, out))
+    lines[-1] = "X1 " + " ".join(PORTS) + " sensep sensen ota_core_open"
+    return lines + [
+        f"Cp outp 0 {load:g}",
+        f"Cn outn 0 {load:g}",
+        "Lsensep outp sensep 1T",
+        "Lsensen outn sensen 1T",
+        "Csensep sensep cmdrive 1T",
+        "Csensen sensen cmdrive 1T",
+        "Vcm cmdrive 0 dc 0 ac 1",
+    ]
+
+
+def opened_netlist(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "ota_core_open.spice"
     netlist.write_text(opened(build()))
+    return netlist.resolve()
+
+
+def cm_loop(corner_names, folder, out=None, load=LOAD):
+    """CM loop gain with the loop opened at the sensing gates: DC gain, unity-gain frequency, phase margin."""
+    folder = Path(folder)
+    netlist = opened_netlist(folder)
     chosen = corners.pick(corner_names)
     decks = []
     for corner in chosen:
-        lines = circuit(corner, netlist.resolve(), line_voltages(corner, out))
-        lines[-1] = "X1 " + " ".join(PORTS) + " sensep sensen ota_core_open"
-        lines += [
-            f"Cp outp 0 {load:g}",
-            f"Cn outn 0 {load:g}",
-            "Lsensep outp sensep 1T",
-            "Lsensen outn sensen 1T",
-            "Csensep sensep cmdrive 1T",
-            "Csensen sensen cmdrive 1T",
-            "Vcm cmdrive 0 dc 0 ac 1",
+        lines = open_loop(corner, netlist, out, load) + [
             ".control",
             "op",
             "ac dec 40 1e3 1e10",
@@ -630,15 +642,8 @@ def cm_nodes(corner_name, folder, out=None, load=LOAD):
     first frequency where it falls 3 dB below its 1 kHz value is returned, or None.
     """
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / "ota_core_open.spice"
-    netlist.write_text(opened(build()))
     corner = corners.pick([corner_name])[0]
-    lines = circuit(corner, netlist.resolve(), line_voltages(corner, out))
-    lines[-1] = "X1 " + " ".join(PORTS) + " sensep sensen ota_core_open"
-    lines += [f"Cp outp 0 {load:g}", f"Cn outn 0 {load:g}", "Lsensep outp sensep 1T", "Lsensen outn sensen 1T",
-              "Csensep sensep cmdrive 1T", "Csensen sensen cmdrive 1T", "Vcm cmdrive 0 dc 0 ac 1",
-              ".control", "op", "ac dec 40 1e3 1e10"]
+    lines = open_loop(corner, opened_netlist(folder), out, load) + [".control", "op", "ac dec 40 1e3 1e10"]
     for node in CM_NODES:
         lines += [f"let gain_{node} = abs(v(x1.{node}))",
                   f"let corner_{node} = gain_{node}[0] / sqrt(2)",
