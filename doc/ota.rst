@@ -6,8 +6,9 @@ The ``ota`` cell is a fully differential folded-cascode OTA on the SG13G2
 CMFB paper (Section IV) and a dedicated bias cell. It must wake from
 power-down with both outputs at either rail and bring the output common mode
 within 1 mV of vref in 20 ns, with 0.5 pF on each output. This note describes
-the design as the architecture plan sets it, before sizing. The OTA, the bias
-cell and their benches are not built yet.
+the design as the architecture plan sets it, and its last sections record the
+sizings of ``ota_core`` so far. The layout, the bias cell and the benches are
+not built yet.
 
 Amplifier
 ---------
@@ -598,3 +599,231 @@ n side's follower nodes sit at half of it. The loop needs its load nodes
 well above 120 MHz, so the next sizing must drive the sections through a
 buffer or from a much smaller load, and give the replica nodes a low
 impedance.
+
+Second sizing of ota_core
+-------------------------
+
+The first sizing had no phase margin in its CM loop, and its wake rang for
+ever. The second sizing makes the CM nodes fast enough for a stable loop, and
+it replaces the sink replica with a scaled copy of a whole output branch. The
+loop is now stable at every corner, but the static CM error got worse, and
+the study below explains why. The first sizing's section above stays as the
+record of the attempt.
+
+What changed
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 30 42
+
+   * - Devices
+     - W/L (um), fingers
+     - Change and reason
+   * - MSINKA, MSINKB
+     - 9.6/1, 8
+     - whole sinks on ``cmc_n`` as before, each finger matched by the one
+       finger of the sink copy
+   * - MSECA, MSECB
+     - 4/0.25, 8
+     - the section in 0.5/0.25 fingers, a sixteenth of the first sizing's
+       gate area, so that ``cmc_p`` is no longer a 5 MHz node
+   * - MNS*, MNR*, MPS*, MPR*
+     - 2/0.5 (n), 8/0.5 (p)
+     - smaller drains on the load nodes, 120 kOhm between the split tails
+   * - MFN, MFNC, MFNT
+     - 12/0.5 at 6 uA
+     - the follower's drain sits on ``repnh`` and its tail is cascoded, so
+       that it runs at the same VDS and current density as its replica
+   * - RLN, RLP
+     - 0.5 and 5 kOhm
+     - the replica nodes' own diode impedance now forms most of each load
+   * - MRB*, MRNC, MRNS, MSWRB, MSWRBT, MSWRN
+     - an eighth of one branch
+     - the branch replica: fold source and section copies, the input device
+       with its gate on vref, the tail copy, a PMOS cascode copy on
+       ``pcas`` and the sink with its diode from the top of its cascode,
+       each under its own switch at the cell's switch current density
+   * - MRL, MRLF, MRLFC, MRLT, MRLTC
+     - one unit
+     - the follower's replica: ``repnh`` sits one follower VGS above
+       ``repn``
+   * - MRPS, MRPC, MRPF, MRPFC, MSWRP
+     - one section finger
+     - the section replica, diode from the top of a cascode at the boost
+       cascodes' density
+   * - MCPY, MCPYT, MCPH
+     - 2/0.5, 4/0.5
+     - the p cancelling pair's reference drain is held near ``cmc_p`` (review
+       case T1), so that it runs out of headroom with the real pairs
+
+The branch replica carries the fold sources' copy minus the tail's copy into
+the sink copy. ``repn`` is therefore the gate voltage at which the sinks take
+exactly what the fold sources leave over, whatever the two bias lines do. The
+fold copy is held at the fold voltage because ``pref`` and ``pcas`` come from
+the same source density (``pref`` equals ``pcas`` plus one boost-cascode VSG),
+which the bias cell must keep.
+
+The CM loop
+~~~~~~~~~~~
+
+``make study`` opens the loop at the sensing gates as before. With 0.5 pF per
+output the phase margin is 48 to 57 deg at every corner, so the
+specification's ``cm_pm`` row (45 deg) holds on the schematic. With the
+budget's 0.64 pF it is 52 to 61 deg, and five corners miss the budget's
+60 deg. The unity-gain frequency is only 23 to 48 MHz with 0.5 pF (19 to
+39 MHz with 0.64 pF), against 120 MHz.
+
+==============  ==========  =========  ============
+corner          DC gain     UGF        phase margin
+==============  ==========  =========  ============
+tt              47.4 dB     37.6 MHz   54 deg
+ss_cold_low     46.8 dB     22.6 MHz   48 deg
+ss_hot_low      45.8 dB     23.4 MHz   55 deg
+ff_cold_high    48.3 dB     47.5 MHz   52 deg
+ff_hot_high     46.9 dB     47.8 MHz   49 deg
+sf_cold_low     48.3 dB     31.5 MHz   57 deg
+fs_cold_low     48.3 dB     27.8 MHz   53 deg
+==============  ==========  =========  ============
+
+The limit is each network's transconductance per unit of bias current. A
+network's load node (about 20 fF) must sit at three times the loop's
+unity-gain frequency, and the network gain is its transconductance times the
+node's resistance. So the gain times the node's bandwidth is the network's
+transconductance over 2 pi times the node capacitance. With 3 uA split tails
+and 120 kOhm of degeneration the transconductance is about 14 uS, which
+gives about 110 MHz. The degeneration keeps each pair linear over vref plus
+and minus 0.2 V, and it costs a factor of five in transconductance.
+
+The differential loop, with the balun's feedback cut at AC, has 63.2 to
+68.3 dB of gain and 170 to 255 MHz of unity-gain frequency, which meets the
+``dm_gain`` and ``dm_ugf`` rows on the schematic. Its phase margin is 47 to
+57 deg, against 60 deg (review case U3).
+
+Static CM error
+~~~~~~~~~~~~~~~
+
+==============  ========  ======  =====  =======  ==============  ==============  ==============
+corner          CM error  supply  gm in  gain     amplifier       n-network       p-network
+==============  ========  ======  =====  =======  ==============  ==============  ==============
+tt              +2.13 mV  230 uA  1.27   65.5 dB  -45 MSECA       -75 MFNC        -55 MRPS
+ss_cold_low     +30.2 mV  202 uA  1.52   68.3 dB  -30 MSECA       -112 MRLFC      -149 MPTSP
+ss_hot_low      +19.3 mV  216 uA  1.08   64.6 dB  -39 MSECA       -112 MFNC       -147 MPTSP
+ff_cold_high    -10.9 mV  243 uA  1.58   66.4 dB  -54 MSECA       -63 MRBS        -70 MRPS
+ff_hot_high     -17.0 mV  251 uA  1.14   63.2 dB  -60 MSECA       -164 MFNC       -132 MCPR
+sf_cold_low     +16.6 mV  212 uA  1.52   68.1 dB  -32 MSECA       -69 MRLFC       -107 MPTSP
+fs_cold_low     +3.74 mV  211 uA  1.53   68.2 dB  -35 MSECA       -30 MRBS        -128 MPTSP
+==============  ========  ======  =====  =======  ==============  ==============  ==============
+
+The gain now meets 60 dB at every corner (63.2 dB at ff_hot_high) and the
+hand gain meets the 63 dB budget at ss_hot_low (63.5 dB). The section runs
+at 12 uA/um, and its VDSsat nearly fills the 0.22 V of the fold node, so it
+misses the saturation margin at every corner. The static error misses at
+every corner, and two quantities set it:
+
+- A current at the outputs, with every actuator at its replica's voltage,
+  is corrected by the whole loop's transconductance, which is 2 pi times the
+  unity-gain frequency times the load (about 0.13 mS at tt). 0.5 mV then
+  allows about 65 nA, 0.1 % of the 72 uA branch.
+- A mismatch between a network's cancelling current and its real reference
+  current is corrected by that network's own transconductance (about
+  14 uS). 0.5 mV then allows about 7 nA, 0.12 % of the 6 uA balance
+  current.
+
+``make study`` separates the two. It holds both outputs at vref and reads
+the current the cell drives into each, once as built and once with ideal
+cancelling sources (each cancelling pair's reference drain held at its
+load's voltage by an ideal source, and its current copied twice into the
+load). The ideal sources are part of that study deck only.
+
+==============  ============  =================  ==============  ===========
+corner          cell          ideal cancelling   n mirror ratio  VSD in, out
+==============  ============  =================  ==============  ===========
+tt              +0.32 uA      +0.18 uA           2.010           0.47, 0.52 V
+ss_cold_low     +3.66 uA      -0.33 uA           1.914           0.53, 0.25 V
+ss_hot_low      +2.24 uA      +0.81 uA           1.981           0.49, 0.39 V
+ff_cold_high    -2.05 uA      -0.88 uA           2.044           0.44, 0.65 V
+ff_hot_high     -2.84 uA      -0.24 uA           2.056           0.39, 0.78 V
+sf_cold_low     +2.43 uA      -0.47 uA           1.948           0.46, 0.29 V
+fs_cold_low     +0.54 uA      -1.49 uA           1.970           0.51, 0.39 V
+==============  ============  =================  ==============  ===========
+
+With ideal cancelling, 0.2 to 1.5 uA is left, which is the replicas' own
+residue. The rest comes from the cancelling paths, and the n-network's 1:2
+mirror shows why. Its diode runs at its VSG while its output runs at vdd
+minus ``cmc_nh``, so its ratio moves from 1.914 at ss_cold_low (0.25 V
+left for the output) to 2.056 at ff_hot_high (0.78 V), a 4 % and a 3 %
+error on a 6 uA current that the network corrects with 14 uS. A cascoded
+mirror does not fit at ss_cold_low, where ``cmc_nh`` sits 0.2 V below vdd.
+
+The first sizing reached 0.31 mV at tt only because residues of opposite
+sign happened to cancel there. Its loop had no phase margin.
+
+Pull-up, pull-down and the wake
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With both outputs held at 0 V the cell pushes 48 uA into each at ss_cold_low
+and 57 uA at fs_cold_low, through the CM section. Held at vdd, it pulls 110
+and 126 uA through the sinks. Both meet 45 uA, but the pull-up now rests on
+the section's balance current, because the small p load moves ``cmc_p`` only
+a little, so the lines must not fall below 0.93 times tt at ss_cold_low.
+
+The wake no longer rings, but it never enters the band around vref, because
+the final value is the static error:
+
+==============  ======  ===========  ============  =========  ============
+corner          preset  final error  to its final  dead time  cmc_n at edge
+==============  ======  ===========  ============  =========  ============
+tt              low     2.2 mV       never         27.9 ns    0.498 V
+tt              high    2.1 mV       108.2 ns      1.2 ns     0.872 V
+ss_cold_low     low     30.7 mV      never         36.1 ns    0.369 V
+ss_cold_low     high    30.2 mV      108.5 ns      39.9 ns    0.324 V
+==============  ======  ===========  ============  =========  ============
+
+"To its final" is the time to stay within 1 mV of the run's own final
+error, and "never" there means the error still moved by more than 1 mV over
+the last 50 ns. The dead time runs from the edge until the error has fallen
+by a tenth. ``cmc_n`` floats while ``en`` is low, and where it sits at the
+edge decides the first tens of ns: from 0 V the sinks still hold the outputs
+down, and from vdd at ss_cold_low they are too weak to pull them down.
+
+Bias lines
+~~~~~~~~~~
+
+The bias cell must deliver the lines of the table in the first sizing, with
+these users in the second sizing (``ota.line_users``): ``nbias`` feeds 14
+devices (the tail, the network and cancelling tails, the boost tails, the
+follower tail and the replica feeds), ``pbias`` 14, ``ncas`` 6, ``pcas`` 7
+and ``pref`` 2. ``make study`` prints each line per corner as the harness
+feeds it, with the range of line current, as a multiple of tt's, that the
+budgets allow at that corner:
+
+==============  =======  =======  =======  =======  =======  ====================
+corner          nbias    pbias    ncas     pcas     pref     line current allowed
+==============  =======  =======  =======  =======  =======  ====================
+tt              3.00 uA  3.00 uA  0.633 V  0.504 V  0.980 V  at most 1.13
+ss_cold_low     3.00 uA  3.00 uA  0.682 V  0.340 V  0.885 V  at least 0.93
+ss_hot_low      3.00 uA  3.00 uA  0.684 V  0.344 V  0.840 V  at least 0.92
+ff_cold_high    3.00 uA  3.00 uA  0.585 V  0.673 V  1.124 V
+ff_hot_high     3.00 uA  3.00 uA  0.583 V  0.682 V  1.080 V  at most 1.51
+sf_cold_low     3.00 uA  3.00 uA  0.658 V  0.409 V  0.884 V
+fs_cold_low     3.00 uA  3.00 uA  0.609 V  0.363 V  0.885 V  at least 0.78
+==============  =======  =======  =======  =======  =======  ====================
+
+The lower bounds come from the pull-up at the two cold corners and from the
+input pair's gm at ss_hot_low, the upper bounds from the supply budgets.
+Neither counts the bias cell's own current yet. With a bias cell of 30 uA the
+upper bound at ff_hot_high falls to 1.39, so the ratio between ff_hot_high
+and ss_cold_low must stay within 1.39 / 0.93 = 1.5, tighter than the plan's
+1.9.
+
+What it would take
+~~~~~~~~~~~~~~~~~~
+
+The figures in this section come from ``make study`` on the commit that adds
+it. The next sizing has to raise the networks' transconductance per current
+or find a way to hold 0.1 % matching where the headroom is 0.2 V. The
+candidates are a narrower linear range for the sensing pairs (the swing
+budget is ours, not the specification's), a cancelling mirror whose diode
+sits at the load's voltage, and a CM loop with a high-gain node and Miller
+compensation, which changes the plan and needs a review of its own.

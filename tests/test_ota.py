@@ -1,6 +1,7 @@
 """ota_core sizes and its operating point in the short form (tt and two extreme corners)."""
 
 import json
+import math
 import re
 
 import pytest
@@ -53,7 +54,8 @@ def test_unit_current_refuses_a_fraction():
 
 
 @pytest.mark.parametrize("name, part", [("MNRP", "n-network"), ("MCPTR", "p-network"), ("MPCA", "amplifier"),
-                                        ("MRNS", "n-network"), ("MRPC", "p-network"), ("MSINKA", "amplifier")])
+                                        ("MRNS", "n-network"), ("MRPC", "p-network"), ("MSINKA", "amplifier"),
+                                        ("MRBF", "n-network"), ("MRL", "n-network"), ("MFNC", "n-network")])
 def test_groups(name, part):
     assert ota.group(name) == part
 
@@ -94,6 +96,19 @@ def test_pull_up_from_0_v(pulled, corner):
     assert row["pull_up"] >= ota.PULL_UP_BUDGET
     # the CM section carries it through the PMOS cascode, not the fixed source
     assert row["branches"]["MSECA"] >= ota.PULL_UP_BUDGET
+
+
+@pytest.fixture(scope="module")
+def pushed(tmp_path_factory):
+    found = ota.pull_down(["ss_cold_low", "fs_cold_low"], tmp_path_factory.mktemp("pull_down"))
+    return {row["corner"]: row for row in found}
+
+
+@pytest.mark.parametrize("corner", ["ss_cold_low", "fs_cold_low"])
+def test_pull_down_from_vdd(pushed, corner):
+    row = pushed[corner]
+    assert row["pull_down"] >= ota.SLEWING_BUDGET
+    assert row["branches"]["MSINKA"] >= ota.SLEWING_BUDGET
 
 
 def test_wake_runs_and_holds_the_preset(tmp_path):
@@ -148,18 +163,90 @@ def test_headroom(corner, name, output):
 
 
 @pytest.fixture(scope="module")
-def loop_tt(tmp_path_factory):
-    return ota.cm_loop(["tt"], tmp_path_factory.mktemp("cm_loop"))[0]
+def loops(tmp_path_factory):
+    found = ota.cm_loop(list(SHORT), tmp_path_factory.mktemp("cm_loop"))
+    return {row["corner"]: row for row in found}
 
 
-def test_cm_loop_is_negative_feedback_with_gain(loop_tt):
-    assert loop_tt["dc_gain"] > 100
-    assert 1e6 < loop_tt["ugf"] < 1e10
+def test_cm_loop_is_negative_feedback_with_gain(loops):
+    assert loops["tt"]["dc_gain"] > 100
+    assert 1e6 < loops["tt"]["ugf"] < 1e10
 
 
-@pytest.mark.parametrize("corner", [case("bostart:op:cm_loop", "tt")])
-def test_cm_loop_phase_margin(loop_tt, corner):
-    assert loop_tt["phase_margin"] >= 45
+@pytest.mark.parametrize("corner", SHORT)
+def test_cm_loop_phase_margin(loops, corner):
+    # the specification's cm_pm row, here on the schematic with 0.5 pF per output
+    assert loops[corner]["phase_margin"] >= 45
+
+
+@pytest.fixture(scope="module")
+def dm_loops(tmp_path_factory):
+    found = ota.dm_loop(list(SHORT), tmp_path_factory.mktemp("dm_loop"))
+    return {row["corner"]: row for row in found}
+
+
+@pytest.mark.parametrize("corner", SHORT)
+def test_dm_loop_gain_and_bandwidth(dm_loops, corner):
+    # the specification's dm_gain and dm_ugf rows, on the schematic
+    assert 20 * math.log10(dm_loops[corner]["dc_gain"]) >= 60
+    assert dm_loops[corner]["ugf"] >= 150e6
+
+
+@pytest.mark.parametrize("corner", [case(f"bostart:op:dm_pm:{corner}", corner) for corner in SHORT])
+def test_dm_loop_phase_margin(dm_loops, corner):
+    assert dm_loops[corner]["phase_margin"] >= 60
+
+
+@pytest.fixture(scope="module")
+def budget_rows(points, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("budgets")
+    slewing = list(ota.SLEWING_CORNERS)
+    pulls = ota.pull_up(slewing, folder / "up")
+    pushes = ota.pull_down(slewing, folder / "down")
+    loaded = ota.cm_loop(list(SHORT), folder / "cm_loop", load=ota.LOAD + ota.WIRING)
+    return ota.budgets(list(points.values()), pulls, pushes, loaded)
+
+
+def budget_cases():
+    names = [("supply", "tt"), ("supply", "ff_hot_high"), ("pull_up", "ss_cold_low"), ("pull_up", "fs_cold_low"),
+             ("pull_down", "ss_cold_low"), ("pull_down", "fs_cold_low")]
+    names += [(name, corner) for corner in SHORT for name in ("cm_ugf", "cm_pm")]
+    return [case(f"bostart:budget:{name}:{corner}", name, corner) for name, corner in names]
+
+
+@pytest.mark.parametrize("name, corner", budget_cases())
+def test_budget_lines(budget_rows, name, corner):
+    row = next(row for row in budget_rows if (row["name"], row["corner"]) == (name, corner))
+    assert row["met"], f"{row['value']:.4g} against {row['limit']:.4g}"
+
+
+@pytest.mark.parametrize("corner, name", [case(f"bostart:budget:{name}:{corner}", corner, name)
+                                          for corner, name in (("ss_hot_low", "hand_gain"), ("ss_hot_low", "gm_in"))])
+def test_hand_budget_lines(corner, name):
+    from bostart.sizing import corners
+    at = corners.pick([corner])[0]
+    value = 20 * math.log10(ota.hand_gain(at)) if name == "hand_gain" else ota.hand_gm(at)
+    limit = 63.0 if name == "hand_gain" else ota.GM_BUDGET[0]
+    assert value >= limit
+
+
+def test_budget_limits_just_met_and_just_missed():
+    assert ota.budget("a", "tt", 45e-6, 45e-6, "min", "A")["met"]
+    assert not ota.budget("a", "tt", 44.99e-6, 45e-6, "min", "A")["met"]
+    assert ota.budget("b", "tt", 260e-6, 260e-6, "max", "A")["met"]
+    assert not ota.budget("b", "tt", 260.01e-6, 260e-6, "max", "A")["met"]
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), None, "45u"])
+def test_budget_refuses_a_garbled_value(bad):
+    with pytest.raises(ValueError):
+        ota.budget("a", "tt", bad, 45e-6, "min", "A")
+
+
+def test_every_bias_line_has_users():
+    users = ota.line_users()
+    assert all(users[line] for line in ota.LINES)
+    assert "MTAIL" in users["nbias"] and "MFIXA" in users["pbias"] and "MNCA" in users["ncas"]
 
 
 def test_opened_netlist_moves_only_the_sensing_gates():
@@ -193,6 +280,15 @@ def test_settling_just_inside_and_just_past_the_band():
     assert ota.settling(times, outside, edge=20e-9)["settle"] == float("inf")
 
 
+def test_settling_into_its_own_final_value():
+    # the error ends 3 mV away from vref: no settling into the band, but settled to its final value
+    errors = [0.5] * 21 + [0.02, 0.006, 0.0042, 0.0035] + [0.003] * 80
+    times, errors = waveform(errors)
+    found = ota.settling(times, errors, edge=20e-9)
+    assert found["settle"] == float("inf")
+    assert found["settle_final"] == pytest.approx(24e-9 - 20e-9)
+
+
 def test_ripple_in_the_tail_means_no_settling():
     times, errors = waveform([0.5] * 21 + [0.0002, 0.0014] * 40)
     assert ota.settling(times, errors, edge=20e-9)["settle"] == float("inf")
@@ -218,3 +314,27 @@ def test_missing_or_garbled_waveform_file_fails(tmp_path):
     (tmp_path / "error.txt").write_text("0 0.5\n1e-9 garbage\n")
     with pytest.raises(spice.SimulationError):
         ota.read_error(tmp_path / "error.txt")
+
+
+def test_dead_time_is_the_first_fall_below_the_fraction():
+    times, errors = waveform([0.5] * 21 + [0.46, 0.451, 0.449, 0.3] + [0.0005] * 80)
+    assert ota.dead_time(times, errors, edge=20e-9) == pytest.approx(23e-9 - 20e-9)
+    times, errors = waveform([0.5] * 105)
+    assert ota.dead_time(times, errors, edge=20e-9) == float("inf")
+
+
+def test_ideal_cancelling_moves_only_the_cancelling_outputs():
+    text = ota.opened(ota.build())
+    ideal = ota.ideal_cancelling(text)
+    before = {line.split()[0]: line for line in text.splitlines() if line.startswith("X")}
+    after = {line.split()[0]: line for line in ideal.splitlines() if line.startswith("X")}
+    assert before.keys() == after.keys()
+    assert {name for name in before if before[name] != after[name]} == {"XMCNR", "XMCPR", "XMCNMO", "XMCPMO"}
+    assert ideal.count("Fcn 0 cmcnh Vcnh 2") == 1 and ideal.count("Fcp cmcp 0 Vcph 2") == 1
+
+
+def test_residue_at_tt(tmp_path):
+    row = ota.residue(["tt"], tmp_path)[0]
+    assert abs(row["pushed"]) < 20e-6
+    # the 1:2 cancelling mirror of the n-network
+    assert 1.8 < row["mirror_ratio"] < 2.2

@@ -27,36 +27,42 @@ CURRENT = {
     "tail": 96e-6,
     "fixed": 48e-6,
     "section": 24e-6,
-    "network_tail": 3e-6,
+    "network_tail_n": 3e-6,
+    "network_tail_p": 3e-6,
     "replica": 3e-6,
     "boost_tail": 3e-6,
     "boost_source": 3e-6,
-    "follower": 3e-6,
+    "follower": 6e-6,
 }
+# the branch replica is this fraction of one output branch
+REPLICA_SCALE = 8
 
 # lengths (um) and the sizes that are not set by a current density
 GEOMETRY = {
     "input": (80.0, 0.35),
     "pcascode": (40.0, 0.35),
     "ncascode": (8.0, 0.5),
-    "sense_n": (4.0, 0.5),
-    "sense_p": (16.0, 0.5),
-    "follower": (8.0, 0.5),
+    "sense_n": (2.0, 0.5),
+    "sense_p": (8.0, 0.5),
+    "follower": (12.0, 0.5),
     "feed_cascode_n": (2.0, 0.5),
+    "feed_cascode_p": (4.0, 0.5),
     "boost_pair": (4.0, 0.5),
     "boost_cascode": (2.0, 0.5),
     "boost_mirror": (1.0, 1.0),
-    "mirror_p": (1.0, 1.0),
-    "mirror_n": (0.3, 2.0),
-    "switch_tail": (30.0, 0.13),
-    "switch_sink": (15.0, 0.13),
+    "mirror_p": (4.0, 1.0),
+    "mirror_n": (0.5, 0.5),
+    "switch_tail": (32.0, 0.13),
+    "switch_sink": (16.0, 0.13),
     "switch_fold": (80.0, 0.13),
     "switch_cmfb_n": (10.0, 0.13),
     "switch_cmfb_p": (40.0, 0.13),
     "inverter_n": (0.5, 0.13),
     "inverter_p": (1.0, 0.13),
 }
-RESISTOR = {"degeneration": 60e3, "load": 100e3}
+RESISTOR = {"degeneration_n": 120e3, "degeneration_p": 120e3, "load_n": 0.5e3, "load_p": 5e3}
+# actuator fingers, each carrying one UNIT at balance
+ACTUATOR = {"n": (1.2, 1.0), "p": (0.5, 0.25)}
 RPPD_SQUARE = 257.0
 RPPD_WIDTH = 0.5
 
@@ -110,11 +116,24 @@ def psource(current):
     return PMOS_FINGER[0] * count, PMOS_FINGER[1], count
 
 
+def actuator(kind, current):
+    width, length = ACTUATOR[kind]
+    count = units(current)
+    return width * count, length, count
+
+
+def scaled(geometry, fraction):
+    width, length = geometry
+    return round(width * fraction, 3), length
+
+
 def build():
     """ota_core as a list of devices."""
     cell = Cell()
     g = GEOMETRY
     c = CURRENT
+    down = c["fixed"] + c["section"] - c["tail"] / 2
+    scale = REPLICA_SCALE
 
     # enable inverse
     cell.pmos("MINVP", "enb", "en", "vdd", *g["inverter_p"])
@@ -131,10 +150,10 @@ def build():
         fold, top, sink = f"fold{side.lower()}", f"top{side.lower()}", f"sink{side.lower()}"
         cell.pmos(f"MSWP{side}", top, "enb", "vdd", *g["switch_fold"])
         cell.pmos(f"MFIX{side}", fold, "pbias", top, *psource(c["fixed"]))
-        cell.pmos(f"MSEC{side}", fold, "cmcp", top, *psource(c["section"]))
+        cell.pmos(f"MSEC{side}", fold, "cmcp", top, *actuator("p", c["section"]))
         cell.pmos(f"MPC{side}", output, f"boost{side.lower()}", fold, *g["pcascode"])
         cell.nmos(f"MNC{side}", output, "ncas", sink, *g["ncascode"])
-        cell.nmos(f"MSINK{side}", sink, "cmcn", "swsink", *nsource(c["fixed"] + c["section"] - c["tail"] / 2))
+        cell.nmos(f"MSINK{side}", sink, "cmcn", "swsink", *actuator("n", down))
     cell.nmos("MSWSINK", "swsink", "en", "vss", *g["switch_sink"])
 
     # gain-boost amplifiers: NMOS pair folded into an NMOS mirror, so the output reaches 0.3 V
@@ -150,56 +169,87 @@ def build():
         cell.nmos(f"MBMD{side}", f"bdiode{s}", f"bdiode{s}", "vss", *g["boost_mirror"])
         cell.nmos(f"MBMO{side}", f"boost{s}", f"bdiode{s}", "vss", *g["boost_mirror"])
 
-    # CMFB n-network: a degenerated pair per output, reference drains on cmcn
-    half = c["network_tail"]
+    # CMFB n-network: a degenerated pair per output, reference drains on cmcnh
+    half = c["network_tail_n"]
     for output, s in (("outp", "p"), ("outn", "n")):
         cell.nmos(f"MNS{s.upper()}", "vdd", output, f"nsense{s}", *g["sense_n"])
         cell.nmos(f"MNR{s.upper()}", "cmcnh", "vref", f"nref{s}", *g["sense_n"])
         cell.nmos(f"MNTS{s.upper()}", f"nsense{s}", "nbias", "swcmfbn", *nsource(half))
         cell.nmos(f"MNTR{s.upper()}", f"nref{s}", "nbias", "swcmfbn", *nsource(half))
-        cell.rppd(f"RND{s.upper()}", f"nsense{s}", f"nref{s}", RESISTOR["degeneration"])
+        cell.rppd(f"RND{s.upper()}", f"nsense{s}", f"nref{s}", RESISTOR["degeneration_n"])
 
     # CMFB p-network, the mirror image on cmcp
+    half = c["network_tail_p"]
     for output, s in (("outp", "p"), ("outn", "n")):
         cell.pmos(f"MPS{s.upper()}", "vss", output, f"psense{s}", *g["sense_p"])
         cell.pmos(f"MPR{s.upper()}", "cmcp", "vref", f"pref{s}", *g["sense_p"])
         cell.pmos(f"MPTS{s.upper()}", f"psense{s}", "pbias", "swcmfbp", *psource(half))
         cell.pmos(f"MPTR{s.upper()}", f"pref{s}", "pbias", "swcmfbp", *psource(half))
-        cell.rppd(f"RPD{s.upper()}", f"psense{s}", f"pref{s}", RESISTOR["degeneration"])
+        cell.rppd(f"RPD{s.upper()}", f"psense{s}", f"pref{s}", RESISTOR["degeneration_p"])
     cell.nmos("MSWCN", "swcmfbn", "en", "vss", *g["switch_cmfb_n"])
     cell.pmos("MSWCP", "swcmfbp", "enb", "vdd", *g["switch_cmfb_p"])
 
-    # loads returned to cascoded replicas of the actuators
-    down = c["fixed"] + c["section"] - c["tail"] / 2
     # the n-network's load sits one follower VGS above the sinks' gates, so that its
-    # reference devices keep their drains well above their sources
-    cell.nmos("MFN", "vdd", "cmcnh", "cmcn", *g["follower"])
-    cell.nmos("MFNT", "cmcn", "nbias", "swcmfbn", *nsource(c["follower"]))
-    cell.rppd("RLN", "cmcnh", "repnh", RESISTOR["load"])
-    cell.pmos("MRNF", "repnh", "pbias", "swcmfbp", *psource(c["replica"]))
-    cell.nmos("MRNL", "repnh", "repnh", "repn", *g["follower"])
-    cell.nmos("MRNC", "repn", "ncas", "repns", g["ncascode"][0] * c["replica"] / down, g["ncascode"][1])
-    cell.nmos("MRNS", "repns", "repn", "swcmfbn", *nsource(c["replica"]))
-    cell.rppd("RLP", "cmcp", "repp", RESISTOR["load"])
-    cell.nmos("MRPF", "rpfeed", "nbias", "swcmfbn", *nsource(c["replica"]))
+    # reference devices keep their drains above their sources at ff_hot_high; the follower's
+    # drain sits on its replica's node, so that both run at the same VDS
+    cell.nmos("MFN", "repnh", "cmcnh", "cmcn", *g["follower"])
+    cell.nmos("MFNC", "cmcn", "ncas", "fntail", *scaled(g["feed_cascode_n"], c["follower"] / c["replica"]))
+    cell.nmos("MFNT", "fntail", "nbias", "swcmfbn", *nsource(c["follower"]))
+    cell.rppd("RLN", "cmcnh", "repnh", RESISTOR["load_n"])
+    cell.rppd("RLP", "cmcp", "repp", RESISTOR["load_p"])
+
+    # branch replica: an eighth of one output branch with its own switches, the input device
+    # on vref and the sink's diode taken from the top of its cascode, so that repn is the gate
+    # voltage at which the sinks carry exactly what the fold sources leave over
+    cell.pmos("MSWRB", "rbtop", "enb", "vdd", *scaled(g["switch_fold"], 1 / scale))
+    cell.pmos("MRBF", "rbfold", "pbias", "rbtop", *psource(c["fixed"] / scale))
+    cell.pmos("MRBS", "rbfold", "repp", "rbtop", *actuator("p", c["section"] / scale))
+    cell.nmos("MRBI", "rbfold", "vref", "rbtail", *scaled(g["input"], 1 / scale))
+    cell.nmos("MRBT", "rbtail", "nbias", "rbtsw", *nsource(c["tail"] / 2 / scale))
+    cell.nmos("MSWRBT", "rbtsw", "en", "vss", *scaled(g["switch_tail"], 1 / 2 / scale))
+    boost_cascode = c["boost_source"] - c["boost_tail"] / 2
+    cell.pmos("MRBPC", "repn", "pcas", "rbfold", *scaled(g["boost_cascode"], down / scale / boost_cascode))
+    cell.nmos("MRNC", "repn", "ncas", "repns", *scaled(g["ncascode"], 1 / scale))
+    cell.nmos("MRNS", "repns", "repn", "rbssw", *actuator("n", down / scale))
+    cell.nmos("MSWRN", "rbssw", "en", "vss", *scaled(g["switch_sink"], 1 / 2 / scale))
+
+    # the follower's replica: one follower VGS above repn; its feed also carries the
+    # follower's own current, and cascoded line copies feed it and take it out again
+    feed = c["replica"] + c["follower"]
+    cell.pmos("MRLF", "rlfeed", "pbias", "swcmfbp", *psource(feed))
+    cell.pmos("MRLFC", "repnh", "pcas", "rlfeed", *scaled(g["feed_cascode_p"], feed / c["replica"]))
+    cell.nmos("MRL", "repnh", "repnh", "repn", *scaled(g["follower"], c["replica"] / c["follower"]))
+    cell.nmos("MRLTC", "repn", "ncas", "rltail", *g["feed_cascode_n"])
+    cell.nmos("MRLT", "rltail", "nbias", "swcmfbn", *nsource(c["replica"]))
+
+    # section replica: one section finger under a switch copy, its diode taken from the top of
+    # a cascode at the boost cascodes' density
+    cell.pmos("MSWRP", "rptop", "enb", "vdd", *scaled(g["switch_fold"], c["replica"] / (c["fixed"] + c["section"])))
+    cell.pmos("MRPS", "repps", "repp", "rptop", *actuator("p", c["replica"]))
+    cell.pmos("MRPC", "repp", "pcas", "repps", *scaled(g["boost_cascode"], c["replica"] / boost_cascode))
     cell.nmos("MRPFC", "repp", "ncas", "rpfeed", *g["feed_cascode_n"])
-    cell.pmos("MRPC", "repp", "pcas", "repps", g["pcascode"][0] * c["replica"] / down, g["pcascode"][1])
-    cell.pmos("MRPS", "repps", "repp", "swcmfbp", *psource(c["replica"]))
+    cell.nmos("MRPF", "rpfeed", "nbias", "swcmfbn", *nsource(c["replica"]))
 
     # cancelling replicas: one pair of each network with both gates on vref, its reference
-    # current mirrored twice into the load, so the pair's own offset from its drain voltages cancels
+    # current mirrored twice into the load; the p pair's reference drain is held near the
+    # load's voltage, so that it runs out of headroom together with the real pairs
+    half = c["network_tail_n"]
     cell.nmos("MCNTS", "cnsense", "nbias", "swcmfbn", *nsource(half))
     cell.nmos("MCNTR", "cnref", "nbias", "swcmfbn", *nsource(half))
-    cell.rppd("RCN", "cnsense", "cnref", RESISTOR["degeneration"])
+    cell.rppd("RCN", "cnsense", "cnref", RESISTOR["degeneration_n"])
     cell.nmos("MCNS", "vdd", "vref", "cnsense", *g["sense_n"])
     cell.nmos("MCNR", "cnmir", "vref", "cnref", *g["sense_n"])
     cell.pmos("MCNMD", "cnmir", "cnmir", "vdd", *g["mirror_p"])
     cell.pmos("MCNMO", "cmcnh", "cnmir", "vdd", 2 * g["mirror_p"][0], g["mirror_p"][1], 2)
+    half = c["network_tail_p"]
     cell.pmos("MCPTS", "cpsense", "pbias", "swcmfbp", *psource(half))
     cell.pmos("MCPTR", "cpref", "pbias", "swcmfbp", *psource(half))
-    cell.rppd("RCP", "cpsense", "cpref", RESISTOR["degeneration"])
+    cell.rppd("RCP", "cpsense", "cpref", RESISTOR["degeneration_p"])
     cell.pmos("MCPS", "vss", "vref", "cpsense", *g["sense_p"])
-    cell.pmos("MCPR", "cpmir", "vref", "cpref", *g["sense_p"])
+    cell.pmos("MCPR", "cpheld", "vref", "cpref", *g["sense_p"])
+    cell.nmos("MCPY", "vdd", "repp", "cpshift", *g["feed_cascode_n"])
+    cell.nmos("MCPYT", "cpshift", "nbias", "swcmfbn", *nsource(c["replica"]))
+    cell.pmos("MCPH", "cpmir", "cpshift", "cpheld", *g["feed_cascode_p"])
     cell.nmos("MCPMD", "cpmir", "cpmir", "vss", *g["mirror_n"])
     cell.nmos("MCPMO", "cmcp", "cpmir", "vss", 2 * g["mirror_n"][0], g["mirror_n"][1], 2)
     return cell.devices
@@ -227,9 +277,9 @@ def line_voltages(corner, out=None):
 
     c, g = CURRENT, GEOMETRY
     down = c["fixed"] + c["section"] - c["tail"] / 2
-    sink_w, _, _ = nsource(down)
-    sink_gate = vgs(nmos, sink_w, 1.0, down, 0.3)
-    sink_drain = tables.Device(nmos, sink_w, 1.0, sink_gate, 0.3).vdsat + 0.08
+    sink_w, sink_l, _ = actuator("n", down)
+    sink_gate = vgs(nmos, sink_w, sink_l, down, 0.3)
+    sink_drain = tables.Device(nmos, sink_w, sink_l, sink_gate, 0.3).vdsat + 0.08
     ncas = sink_drain + 0.02 + vgs(nmos, *g["ncascode"], down, 0.3, min(sink_drain, 0.4))
     fixed_w, _, _ = psource(c["fixed"])
     source_gate = vgs(pmos, fixed_w, 0.5, c["fixed"], 0.2)
@@ -238,7 +288,8 @@ def line_voltages(corner, out=None):
     boost_w, _, _ = psource(c["boost_source"])
     boost_gate = vgs(pmos, boost_w, 0.5, c["boost_source"], 0.2)
     boost_drop = tables.Device(pmos, boost_w, 0.5, boost_gate, 0.2).vdsat + 0.08
-    pcas = corner.vdd - boost_drop - vgs(pmos, *g["boost_cascode"], c["boost_source"] / 2, 0.3, min(boost_drop, 0.4))
+    boost_cascode = c["boost_source"] - c["boost_tail"] / 2
+    pcas = corner.vdd - boost_drop - vgs(pmos, *g["boost_cascode"], boost_cascode, 0.3, min(boost_drop, 0.4))
     # the harness holds each line's diode at the drain voltage of the devices it feeds
     ndiode = vgs(nmos, *NMOS_FINGER, UNIT, 0.3, 0.3) + 0.3
     pdiode = corner.vdd - 0.25 - vgs(pmos, *PMOS_FINGER, UNIT, 0.3, 0.25)
@@ -260,7 +311,7 @@ GROUPS = ("amplifier", "n-network", "p-network")
 
 def group(name):
     """The part of the cell a device belongs to, from its name."""
-    if name.startswith(("MNS", "MNR", "MNT", "MRN", "MCN", "MFN")):
+    if name.startswith(("MNS", "MNR", "MNT", "MRN", "MRB", "MRL", "MCN", "MFN")):
         return "n-network"
     if name.startswith(("MPS", "MPR", "MPT", "MRP", "MCP")):
         return "p-network"
@@ -280,6 +331,9 @@ def circuit(corner, netlist, voltages, vicm=0.6, vref=VREF, enable=None):
     """The cell in its harness: supply, vref, the bias lines and the balun, without outputs."""
     nbias_w, nbias_l, nbias_i = LINE["nbias"]
     pbias_w, pbias_l, pbias_i = LINE["pbias"]
+    # each line's diode sits behind a switch at the current density of the cell's own switches
+    switch_n = GEOMETRY["switch_tail"][0] * nbias_i / CURRENT["tail"]
+    switch_p = GEOMETRY["switch_fold"][0] * pbias_i / (CURRENT["fixed"] + CURRENT["section"])
     return [
         f"ota_core at {corner.name}",
         corner.libraries(resistors=True),
@@ -289,11 +343,13 @@ def circuit(corner, netlist, voltages, vicm=0.6, vref=VREF, enable=None):
         f"Ven en 0 {enable or f'{corner.vdd:g}'}",
         f"Vref vref 0 {vref:g}",
         f"Inbias vdd nbias {nbias_i:g}",
-        f"XDN ndrain nbias 0 0 sg13_lv_nmos w={nbias_w:g}u l={nbias_l:g}u ng=1",
+        f"XDN ndrain nbias nswitch 0 sg13_lv_nmos w={nbias_w:g}u l={nbias_l:g}u ng=1",
+        f"XDNS nswitch vdd 0 0 sg13_lv_nmos w={switch_n:.3f}u l=0.13u ng=1",
         f"XDNC nbias ndiode ndrain 0 sg13_lv_nmos w={nbias_w:g}u l={nbias_l:g}u ng=1",
         f"Vndiode ndiode 0 {voltages['ndiode']:.4f}",
         f"Ipbias pbias 0 {pbias_i:g}",
-        f"XDP pdrain pbias vdd vdd sg13_lv_pmos w={pbias_w:g}u l={pbias_l:g}u ng=1",
+        f"XDP pdrain pbias pswitch vdd sg13_lv_pmos w={pbias_w:g}u l={pbias_l:g}u ng=1",
+        f"XDPS pswitch 0 vdd vdd sg13_lv_pmos w={switch_p:.3f}u l=0.13u ng=1",
         f"XDPC pbias pdiode pdrain vdd sg13_lv_pmos w={pbias_w:g}u l={pbias_l:g}u ng=1",
         f"Vpdiode pdiode 0 {voltages['pdiode']:.4f}",
         f"Vncas ncas 0 {voltages['ncas']:.4f}",
@@ -332,21 +388,25 @@ def harness(corner, netlist, voltages, devices, load=LOAD):
     ])
 
 
-PULL_UP_BUDGET = 45e-6
-# devices whose current reaches an output held at 0 V, and the branch they form
+SLEWING_BUDGET = 45e-6
+PULL_UP_BUDGET = SLEWING_BUDGET
+# devices whose current reaches an output held at a rail, and the branch they form
 PULL_UP = {"MPCA": "PMOS cascode, side a", "MSECA": "CM section, side a", "MFIXA": "fixed source, side a"}
+PULL_DOWN = {"MNCA": "NMOS cascode, side a", "MSINKA": "sink, side a"}
 
 
-def pull_up_deck(corner, netlist, voltages):
-    """Both outputs held at 0 V: the current that the cell pushes into each."""
-    currents = " ".join(f"{probe({'name': name, 'model': 'sg13_lv_pmos'})}[ids]" for name in PULL_UP)
+def hold_deck(corner, netlist, voltages, level, branches):
+    """Both outputs held at one level: the current that the cell drives into each."""
+    model = {name: "sg13_lv_pmos" if name.startswith(("MPC", "MSEC", "MFIX")) else "sg13_lv_nmos" for name in branches}
+    currents = " ".join(f"{probe({'name': name, 'model': model[name]})}[ids]" for name in branches)
     return "\n".join(circuit(corner, netlist, voltages) + [
-        "Vholdp outp 0 0",
-        "Vholdn outn 0 0",
+        f"Vholdp outp 0 {level:g}",
+        f"Vholdn outn 0 {level:g}",
         ".control",
         "op",
-        "let pull_up = min(i(Vholdp), i(Vholdn))",
-        "print pull_up v(x1.cmcp) v(x1.repp) v(x1.cmcn)",
+        "let pushed = min(i(Vholdp), i(Vholdn))",
+        "let pulled = min(-i(Vholdp), -i(Vholdn))",
+        "print pushed pulled v(x1.cmcp) v(x1.repp) v(x1.cmcn)",
         f"print {currents}",
         ".endc",
         ".end",
@@ -354,21 +414,39 @@ def pull_up_deck(corner, netlist, voltages):
     ])
 
 
-def pull_up(corner_names, folder, out=None, netlist=NETLIST):
-    """Pull-up current per output from 0 V at each corner, with the branch currents behind it."""
+def pull_up_deck(corner, netlist, voltages):
+    return hold_deck(corner, netlist, voltages, 0.0, PULL_UP)
+
+
+def held(corner_names, folder, out, netlist, rail):
     folder = Path(folder)
     chosen = corners.pick(corner_names)
-    decks = [(pull_up_deck(corner, Path(netlist).resolve(), line_voltages(corner, out)), folder / corner.name)
+    branches = PULL_UP if rail == "low" else PULL_DOWN
+    decks = [(hold_deck(corner, Path(netlist).resolve(), line_voltages(corner, out),
+                        0.0 if rail == "low" else corner.vdd, branches), folder / corner.name)
              for corner in chosen]
     found = []
     for corner, output in zip(chosen, spice.run_many(decks)):
         printed = spice.values(output)
-        if "pull_up" not in printed:
-            raise spice.SimulationError(f"{folder / corner.name}: the pull-up run printed no pull_up")
-        branches = {name: abs(printed.get(f"{probe({'name': name, 'model': 'sg13_lv_pmos'})}[ids]", math.nan))
-                    for name in PULL_UP}
-        found.append({"corner": corner.name, "pull_up": printed["pull_up"], "branches": branches})
+        if "pushed" not in printed or "pulled" not in printed:
+            raise spice.SimulationError(f"{folder / corner.name}: the held-output run printed no currents")
+        model = {name: "sg13_lv_pmos" if rail == "low" else "sg13_lv_nmos" for name in branches}
+        currents = {name: abs(printed.get(f"{probe({'name': name, 'model': model[name]})}[ids]", math.nan))
+                    for name in branches}
+        drive = printed["pushed"] if rail == "low" else printed["pulled"]
+        found.append({"corner": corner.name, "pull_up" if rail == "low" else "pull_down": drive,
+                      "branches": currents})
     return found
+
+
+def pull_up(corner_names, folder, out=None, netlist=NETLIST):
+    """Pull-up current per output from 0 V at each corner, with the branch currents behind it."""
+    return held(corner_names, folder, out, netlist, "low")
+
+
+def pull_down(corner_names, folder, out=None, netlist=NETLIST):
+    """Pull-down current per output from vdd at each corner, with the branch currents behind it."""
+    return held(corner_names, folder, out, netlist, "high")
 
 
 WAKE_CORNERS = ("tt", "ss_cold_low")
@@ -392,6 +470,7 @@ def wake_deck(corner, netlist, voltages, preset, load=LOAD):
         ".model preset_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12",
         ".control",
         f"tran 0.05n {WAKE_STOP:g} 0 0.05n",
+        f"meas tran cmcn_edge find v(x1.cmcn) at={edge:g}",
         f"let error = abs((v(outp) + v(outn)) / 2 - {VREF:g})",
         "linearize error",
         "wrdata error.txt error",
@@ -411,12 +490,23 @@ def wake(corner_names, folder, out=None, netlist=NETLIST):
         for name, preset in (("low", 0.0), ("high", corner.vdd)):
             jobs.append((corner, name, (wake_deck(corner, Path(netlist).resolve(), voltages, preset),
                                         folder / corner.name / name)))
-    spice.run_many([job for _, _, job in jobs])
+    outputs = spice.run_many([job for _, _, job in jobs])
     found = []
-    for corner, name, (_, where) in jobs:
+    for (corner, name, (_, where)), output in zip(jobs, outputs):
         times, errors = read_error(Path(where) / "error.txt")
-        found.append({"corner": corner.name, "preset": name, **settling(times, errors)})
+        parked = spice.measures(output).get("cmcn_edge")
+        if parked is None:
+            raise spice.SimulationError(f"{where}: the wake run printed no cmcn_edge")
+        found.append({"corner": corner.name, "preset": name, "cmcn_edge": parked,
+                      "dead": dead_time(times, errors), **settling(times, errors)})
     return found
+
+
+def dead_time(times, errors, edge=WAKE_EDGE, fraction=0.9):
+    """Time after the edge until the CM error first falls below a fraction of its value at the edge."""
+    at_edge = next(error for time, error in zip(times, errors) if time >= edge)
+    return next((time - edge for time, error in zip(times, errors) if time > edge and error < fraction * at_edge),
+                math.inf)
 
 
 def read_error(path):
@@ -437,12 +527,13 @@ def read_error(path):
 
 
 def settling(times, errors, edge=WAKE_EDGE, band=BAND, tail=50e-9):
-    """Settling time after the edge into the band, the final error and the peak-to-peak of the last tail.
+    """Settling after the edge into the band, the final error and the peak-to-peak of the last tail.
 
     The settling time runs to the first sample after the last one outside the band.
-    The settling time is infinite when the error ends outside the band or still moves by
-    more than the band over the last tail of the run. The outputs must have been held at
-    their preset, at least 0.1 V from vref, at the edge.
+    It is infinite when the error ends outside the band or still moves by more than the
+    band over the last tail of the run. The settling time into the band around the final
+    error is given as well, which separates the loop's dynamics from its static error.
+    The outputs must have been held at their preset, at least 0.1 V from vref, at the edge.
     """
     if len(times) < 2 or len(times) != len(errors):
         raise ValueError("no CM error waveform")
@@ -458,12 +549,16 @@ def settling(times, errors, edge=WAKE_EDGE, band=BAND, tail=50e-9):
     last = [error for time, error in zip(times, errors) if time >= times[-1] - tail]
     ripple = max(last) - min(last)
     final = errors[-1]
-    if final > band or ripple > band:
-        settle = math.inf
-    else:
-        outside = [index for index, (time, error) in enumerate(zip(times, errors)) if time >= edge and error > band]
-        settle = (times[outside[-1] + 1] - edge) if outside else 0.0
-    return {"settle": settle, "final": final, "ripple": ripple}
+
+    def into(target):
+        if ripple > band:
+            return math.inf
+        outside = [index for index, (time, error) in enumerate(zip(times, errors))
+                   if time >= edge and abs(error - target) > band]
+        return (times[outside[-1] + 1] - edge) if outside else 0.0
+
+    settle = math.inf if final > band else into(0.0)
+    return {"settle": settle, "final": final, "ripple": ripple, "settle_final": into(final)}
 
 
 def operating_point(corner, output, folder):
@@ -527,7 +622,7 @@ def hand_gain(corner, out=None):
     sink_drain = lines["sink_drain"]
 
     # down: NMOS cascode over its sink
-    sink = device(nmos, nsource(down)[0], 1.0, down, sink_drain)
+    sink = device(nmos, *actuator("n", down)[:2], down, sink_drain)
     cascode_n = device(nmos, *g["ncascode"], down, VREF - sink_drain, sink_drain)
     r_down = (1 + (cascode_n.gm + cascode_n.gmb) / cascode_n.gds) / sink.gds + 1 / cascode_n.gds
 
@@ -537,7 +632,7 @@ def hand_gain(corner, out=None):
         tail = 0.6 - vgs(nmos, *g["input"], c["tail"] / 2, fold - tail, min(tail, top))
     pair = device(nmos, *g["input"], c["tail"] / 2, fold - tail, tail)
     fixed = device(pmos, psource(c["fixed"])[0], 0.5, c["fixed"], corner.vdd - fold)
-    section = device(pmos, psource(c["section"])[0], 0.5, c["section"], corner.vdd - fold)
+    section = device(pmos, *actuator("p", c["section"])[:2], c["section"], corner.vdd - fold)
     cascode_p = device(pmos, *g["pcascode"], down, fold - VREF, corner.vdd - fold)
     r_fold = 1 / (fixed.gds + section.gds + pair.gds)
     boost_pair = device(nmos, *g["boost_pair"], c["boost_tail"] / 2, 0.3, 0.3)
@@ -632,6 +727,114 @@ def cm_loop(corner_names, folder, out=None, load=LOAD):
     return found
 
 
+def dm_loop(corner_names, folder, out=None, netlist=NETLIST, load=LOAD):
+    """Differential loop gain in the harness: the balun's feedback holds at DC and is cut at AC."""
+    folder = Path(folder)
+    chosen = corners.pick(corner_names)
+    decks = []
+    for corner in chosen:
+        lines = circuit(corner, Path(netlist).resolve(), line_voltages(corner, out)) + [
+            f"Cp outp 0 {load:g}",
+            f"Cn outn 0 {load:g}",
+            ".control",
+            "op",
+            "ac dec 40 1e3 1e10",
+            "let loop = (v(outp) - v(outn)) / (v(inp) - v(inn))",
+            "let magnitude = abs(loop)",
+            "let phase = 180 / pi * cph(loop)",
+            "meas ac dc_gain find magnitude at=1e3",
+            "meas ac dc_phase find phase at=1e3",
+            "meas ac ugf when magnitude=1 fall=1",
+            "meas ac phase_at_ugf find phase when magnitude=1 fall=1",
+            ".endc",
+            ".end",
+            "",
+        ]
+        decks.append(("\n".join(lines), folder / corner.name))
+    found = []
+    for corner, output in zip(chosen, spice.run_many(decks)):
+        printed = spice.measures(output)
+        missing = [name for name in ("dc_gain", "dc_phase", "ugf", "phase_at_ugf") if name not in printed]
+        if missing:
+            raise spice.SimulationError(f"{folder / corner.name}: the DM loop run printed no {', '.join(missing)}")
+        if abs(printed["dc_phase"]) > 45:
+            raise spice.SimulationError(f"{folder / corner.name}: the DM loop is not negative feedback at DC "
+                                        f"(phase {printed['dc_phase']:.0f} deg)")
+        found.append({"corner": corner.name, "dc_gain": printed["dc_gain"], "ugf": printed["ugf"],
+                      "phase_margin": 180 + printed["phase_at_ugf"]})
+    return found
+
+
+def ideal_cancelling(text):
+    """The cell's text with each cancelling pair's reference drain held at its load's voltage by an ideal
+    source and that current copied twice into the load; a study of the replicas' residue, never the cell."""
+    out = []
+    for line in text.splitlines():
+        name = line.split(" ")[0]
+        if name in ("XMCNMO", "XMCPMO"):
+            line = line.replace(" cmcnh ", " cancelled_n ", 1).replace(" cmcp ", " cancelled_p ", 1)
+        if name == "XMCNR":
+            line = line.replace("XMCNR cnmir", "XMCNR cnheld")
+        if name == "XMCPR":
+            line = line.replace("XMCPR cpheld", "XMCPR cpideal")
+        if line == ".ends":
+            out += ["Ecnh cnsource 0 cmcnh 0 1", "Vcnh cnsource cnheld 0", "Fcn 0 cmcnh Vcnh 2",
+                    "Ecph cpsink 0 cmcp 0 1", "Vcph cpideal cpsink 0", "Fcp cmcp 0 Vcph 2"]
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def residue(corner_names, folder, out=None, ideal=False):
+    """Current the cell drives into each output held at vref, and the n cancelling mirror's two currents.
+
+    A positive current would lift the output common mode; the CM loop's transconductance turns it into
+    the static error.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    devices = build()
+    text = opened(devices)
+    for name, net in SENSING.items():
+        text = text.replace(f"X{name} {'vdd' if name.startswith('MN') else 'vss'} {net} ",
+                            f"X{name} {'vdd' if name.startswith('MN') else 'vss'} {'outp' if net == 'sensep' else 'outn'} ")
+    text = text.replace(" sensep sensen\n", "\n", 1).replace("ota_core_open", "ota_core", 1)
+    netlist = folder / ("ota_core_ideal.spice" if ideal else "ota_core.spice")
+    netlist.write_text(ideal_cancelling(text) if ideal else text)
+    chosen = corners.pick(corner_names)
+    mirror = [probe({"name": name, "model": "sg13_lv_pmos"}) for name in ("MCNMD", "MCNMO")]
+    decks = []
+    for corner in chosen:
+        lines = circuit(corner, netlist.resolve(), line_voltages(corner, out)) + [
+            f"Vholdp outp 0 {VREF:g}",
+            f"Vholdn outn 0 {VREF:g}",
+            ".control",
+            "op",
+            "let pushed = (i(Vholdp) + i(Vholdn)) / 2",
+            f"print pushed {mirror[0]}[ids] {mirror[1]}[ids] {mirror[0]}[vds] {mirror[1]}[vds]",
+            ".endc",
+            ".end",
+            "",
+        ]
+        decks.append(("\n".join(lines), folder / ("ideal" if ideal else "cell") / corner.name))
+    found = []
+    for corner, output in zip(chosen, spice.run_many(decks)):
+        printed = spice.values(output)
+        if "pushed" not in printed:
+            raise spice.SimulationError(f"{folder / corner.name}: the residue run printed no output current")
+        found.append({"corner": corner.name, "pushed": printed["pushed"],
+                      "mirror_ratio": abs(printed[f"{mirror[1]}[ids]"] / printed[f"{mirror[0]}[ids]"]),
+                      "mirror_vsd": (abs(printed[f"{mirror[0]}[vds]"]), abs(printed[f"{mirror[1]}[vds]"]))})
+    return found
+
+
+def residue_table(cell, ideal):
+    lines = [f"{'corner':13} {'pushed, cell':>13} {'ideal cancelling':>17} {'n mirror ratio':>15} {'VSD in, out':>14}"]
+    for row, other in zip(cell, ideal):
+        lines.append(f"{row['corner']:13} {row['pushed'] * 1e6:10.2f} uA {other['pushed'] * 1e6:14.2f} uA "
+                     f"{row['mirror_ratio']:15.3f} {row['mirror_vsd'][0]:6.2f} {row['mirror_vsd'][1]:5.2f} V")
+    return "\n".join(lines)
+
+
 CM_NODES = ("cmcnh", "cmcn", "cmcp", "repnh", "repp", "folda", "sinka")
 
 
@@ -653,8 +856,8 @@ def cm_nodes(corner_name, folder, out=None, load=LOAD):
     return {node: printed.get(f"pole_{node}") for node in CM_NODES}
 
 
-def cm_loop_table(found):
-    lines = [f"{'corner':13} {'CM DC gain':>11} {'UGF':>10} {'phase margin':>13}"]
+def cm_loop_table(found, kind="CM"):
+    lines = [f"{'corner':13} {kind + ' DC gain':>11} {'UGF':>10} {'phase margin':>13}"]
     for row in found:
         lines.append(f"{row['corner']:13} {20 * math.log10(row['dc_gain']):8.1f} dB {row['ugf'] / 1e6:6.1f} MHz "
                      f"{row['phase_margin']:9.0f} deg")
@@ -687,14 +890,14 @@ def headroom(corner, out=None):
     def pair_gate(table, width, length, tail_saturation):
         """Lowest gate voltage, from the pair's own rail, at which its split tail stays saturated."""
         source = tail_saturation + MARGIN
-        return source + vgs(table, width, length, c["network_tail"], 0.4, source)
+        return source + vgs(table, width, length, c["network_tail_n"], 0.4, source)
 
     fixed = saturation(pmos, psource(c["fixed"])[0], 0.5, c["fixed"], 0.2)
     cascode_p = saturation(pmos, *g["pcascode"], down, 0.3, 0.2)
-    sink = saturation(nmos, nsource(down)[0], 1.0, down, 0.25)
+    sink = saturation(nmos, *actuator("n", down)[:2], down, 0.25)
     cascode_n = saturation(nmos, *g["ncascode"], down, 0.3, 0.25)
-    tail_n = saturation(nmos, *NMOS_FINGER, c["network_tail"], 0.3)
-    tail_p = saturation(pmos, *PMOS_FINGER, c["network_tail"], 0.3)
+    tail_n = saturation(nmos, *NMOS_FINGER, c["network_tail_n"], 0.3)
+    tail_p = saturation(pmos, *PMOS_FINGER, c["network_tail_p"], 0.3)
     sense_n = pair_gate(nmos, *g["sense_n"], tail_n)
     sense_p = pair_gate(pmos, *g["sense_p"], tail_p)
 
@@ -760,12 +963,101 @@ def rows(corner_names=None, folder=Path("build/study/ota"), out=None, netlist=NE
     return found, points
 
 
+# junctions and wiring per output on top of the bench load, counted in the budgets
+WIRING = 0.14e-12
+GAIN_BUDGET = (10 ** (63 / 20), "ss_hot_low")
+GM_BUDGET = (1.0e-3, "ss_hot_low")
+SLEWING_CORNERS = ("ss_cold_low", "fs_cold_low")
+CM_LOOP_BUDGET = {"ugf": 120e6, "phase_margin": 60.0}
+
+
+def budget(name, corner, value, limit, sense, unit):
+    if not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"budget {name} at {corner}: {value!r} is not a number")
+    met = value >= limit if sense == "min" else value <= limit
+    return {"name": name, "corner": corner, "value": value, "limit": limit, "sense": sense, "unit": unit, "met": met}
+
+
+def budgets(points, pulls, pushes, loops, out=None):
+    """Every budget line of the plan at the corners where it applies, as rows with their limits."""
+    rows = []
+    for point in points:
+        corner = corners.pick([point["corner"]])[0]
+        if corner.name == GAIN_BUDGET[1]:
+            rows.append(budget("hand_gain", corner.name, 20 * math.log10(hand_gain(corner, out)),
+                               20 * math.log10(GAIN_BUDGET[0]), "min", "dB"))
+        if corner.name == GM_BUDGET[1]:
+            rows.append(budget("gm_in", corner.name, hand_gm(corner, out), GM_BUDGET[0], "min", "S"))
+        if corner.name in SUPPLY_BUDGET:
+            rows.append(budget("supply", corner.name, point["supply"], SUPPLY_BUDGET[corner.name], "max", "A"))
+    for row in pulls:
+        if row["corner"] in SLEWING_CORNERS:
+            rows.append(budget("pull_up", row["corner"], row["pull_up"], SLEWING_BUDGET, "min", "A"))
+    for row in pushes:
+        if row["corner"] in SLEWING_CORNERS:
+            rows.append(budget("pull_down", row["corner"], row["pull_down"], SLEWING_BUDGET, "min", "A"))
+    for row in loops:
+        rows.append(budget("cm_ugf", row["corner"], row["ugf"], CM_LOOP_BUDGET["ugf"], "min", "Hz"))
+        rows.append(budget("cm_pm", row["corner"], row["phase_margin"], CM_LOOP_BUDGET["phase_margin"], "min", "deg"))
+    return rows
+
+
+def budget_table(rows):
+    scale = {"dB": (1, "dB"), "S": (1e3, "mS"), "A": (1e6, "uA"), "Hz": (1e-6, "MHz"), "deg": (1, "deg")}
+    lines = [f"{'budget':10} {'corner':13} {'value':>12} {'limit':>14}"]
+    for row in rows:
+        factor, unit = scale[row["unit"]]
+        bound = ">=" if row["sense"] == "min" else "<="
+        lines.append(f"{row['name']:10} {row['corner']:13} {row['value'] * factor:8.2f} {unit:3} "
+                     f"{bound} {row['limit'] * factor:7.2f} {unit:3}{'' if row['met'] else '  missed'}")
+    return "\n".join(lines)
+
+
+LINES = ("nbias", "pbias", "ncas", "pcas", "pref")
+
+
+def line_users(devices=None):
+    """The devices whose gate sits on each bias line."""
+    users = {line: [] for line in LINES}
+    for device in devices or build():
+        gate = device["pins"].get("g")
+        if gate in users:
+            users[gate].append(device["name"])
+    return users
+
+
+def line_table(points, pulls, out=None):
+    """Each bias line per corner as the harness feeds it, and the range of line current the budgets allow."""
+    lines = [f"{'corner':13} {'nbias':>8} {'pbias':>8} {'ncas':>7} {'pcas':>7} {'pref':>7}  {'line current, x tt':>24}"]
+    pulled = {row["corner"]: row["pull_up"] for row in pulls}
+    for point in points:
+        corner = corners.pick([point["corner"]])[0]
+        voltages = line_voltages(corner, out)
+        low = [SLEWING_BUDGET / pulled[corner.name]] if corner.name in SLEWING_CORNERS and corner.name in pulled else []
+        if corner.name == GM_BUDGET[1]:
+            low.append(GM_BUDGET[0] / point["gm_in"])
+        high = SUPPLY_BUDGET[corner.name] / point["supply"] if corner.name in SUPPLY_BUDGET else None
+        if low and high:
+            allowed = f"{max(low):.2f} to {high:.2f}"
+        elif low:
+            allowed = f"at least {max(low):.2f}"
+        else:
+            allowed = f"at most {high:.2f}" if high else ""
+        lines.append(f"{corner.name:13} {UNIT * 1e6:5.2f} uA {UNIT * 1e6:5.2f} uA {voltages['ncas']:5.3f} V "
+                     f"{voltages['pcas']:5.3f} V {voltages['pref']:5.3f} V  {allowed:>24}")
+    return "\n".join(lines)
+
+
 def wake_table(found):
-    lines = [f"{'corner':13} {'preset':7} {'settle':>10} {'final error':>12} {'ripple':>10}"]
+    def shown(time):
+        return "never" if math.isinf(time) else f"{time * 1e9:.1f} ns"
+
+    lines = [f"{'corner':13} {'preset':7} {'settle':>10} {'final error':>12} {'ripple':>10} {'to its final':>13} "
+             f"{'dead time':>10} {'cmcn at edge':>13}"]
     for row in found:
-        settle = "never" if math.isinf(row["settle"]) else f"{row['settle'] * 1e9:.1f} ns"
-        lines.append(f"{row['corner']:13} {row['preset']:7} {settle:>10} {row['final'] * 1e3:9.1f} mV "
-                     f"{row['ripple'] * 1e3:7.1f} mV")
+        lines.append(f"{row['corner']:13} {row['preset']:7} {shown(row['settle']):>10} {row['final'] * 1e3:9.1f} mV "
+                     f"{row['ripple'] * 1e3:7.1f} mV {shown(row['settle_final']):>13} {shown(row['dead']):>10} "
+                     f"{row['cmcn_edge']:11.3f} V")
     return "\n".join(lines)
 
 
@@ -774,6 +1066,14 @@ def pull_up_table(found):
     for row in found:
         lines.append(f"{row['corner']:13} {row['pull_up'] * 1e6:6.0f} uA  "
                      + "  ".join(f"{row['branches'][name] * 1e6:5.0f}uA" for name in PULL_UP))
+    return "\n".join(lines)
+
+
+def pull_down_table(found):
+    lines = [f"{'corner':13} {'pull-down':>9}  " + "  ".join(f"{name:>7}" for name in PULL_DOWN)]
+    for row in found:
+        lines.append(f"{row['corner']:13} {row['pull_down'] * 1e6:6.0f} uA  "
+                     + "  ".join(f"{row['branches'][name] * 1e6:5.0f}uA" for name in PULL_DOWN))
     return "\n".join(lines)
 
 

@@ -25,8 +25,17 @@ def collect(corner_names=None, folder=OUT):
     gm_rows, points = ota.rows(every, Path(folder) / "ota")
     print(ota.table(points))
     print(ota.headroom_table(every)[0])
-    print(ota.pull_up_table(ota.pull_up(every, Path(folder) / "pull_up")))
+    pulls = ota.pull_up(every, Path(folder) / "pull_up")
+    pushes = ota.pull_down(every, Path(folder) / "pull_down")
+    print(ota.pull_up_table(pulls))
+    print(ota.pull_down_table(pushes))
     print(ota.cm_loop_table(ota.cm_loop(every, Path(folder) / "cm_loop")))
+    print(ota.cm_loop_table(ota.dm_loop(every, Path(folder) / "dm_loop"), kind="DM"))
+    loops = ota.cm_loop(every, Path(folder) / "cm_loop_budget", load=ota.LOAD + ota.WIRING)
+    print(ota.budget_table(ota.budgets(points, pulls, pushes, loops)))
+    print(ota.line_table(points, pulls))
+    print(ota.residue_table(ota.residue(every, Path(folder) / "residue"),
+                            ota.residue(every, Path(folder) / "residue", ideal=True)))
     woken = [name for name in every if name in ota.WAKE_CORNERS]
     if woken:
         print(ota.wake_table(ota.wake(woken, Path(folder) / "wake")))
