@@ -716,7 +716,12 @@ fs_cold_low     +3.74 mV  211 uA  1.53   68.2 dB  -35 MSECA       -30 MRBS      
 ==============  ========  ======  =====  =======  ==============  ==============  ==============
 
 The gain now meets 60 dB at every corner (63.2 dB at ff_hot_high) and the
-hand gain meets the 63 dB budget at ss_hot_low (63.5 dB). The section runs
+hand gain meets the 63 dB budget at ss_hot_low (63.5 dB). The hand supply,
+the design current of every branch that draws from vdd plus the harness's
+two line diodes (222 uA), agrees with the operating point within 10 % at
+five corners (the ``ota_supply`` rows). At ss_cold_low the starved p-network
+and its cancelling pair draw 18 uA less, and at ff_hot_high the unit sources
+carry more at their higher VDS. The section runs
 at 12 uA/um, and its VDSsat nearly fills the 0.22 V of the fold node, so it
 misses the saturation margin at every corner. The static error misses at
 every corner, and two quantities set it:
