@@ -2,12 +2,12 @@ Design review
 =============
 
 The architecture plan of the OTA and its bias cell went through three
-reviews before any sizing, and the first sizing of ``ota_core`` through one
-more. The first review worked concrete cases in ngspice with the kit's models
+reviews before any sizing, and the first and second sizings of ``ota_core``
+through one more each. The first review worked concrete cases in ngspice with the kit's models
 on stand-in sizings, because the plan had no sizes yet. Its figures are
 therefore estimates of the plan and not of our design. The plan was changed
 for each finding of the first three reviews, and no limit of the
-specification was eased. The findings on the first sizing are still open.
+specification was eased. The findings on the two sizings are still open.
 
 Each row names the test or run that must cover the case, and marks it not
 built yet where that test does not exist.
@@ -440,6 +440,132 @@ way each network's real and cancelling currents collapse together when the
 network is starved at 0.35 and 0.85 V (the p-network at ss_cold_low, the
 n-network at ss_cold_low). Not checked: mismatch, noise, PSRR, the real bias
 cell, extracted netlists, the second wake and differential slewing.
+
+Review of the second sizing
+--------------------------
+
+The second sizing changes the plan's replicas: the n-side replica is a
+scaled copy of a whole output branch, the follower's drain sits on its
+replica's node, the loads are mostly the replica nodes' own impedance, and
+the p cancelling pair's reference drain is held near ``cmc_p`` by a level
+shift. A reviewer with no part in the sizing read the specification, the
+plan and a summary of the changes, and worked cases in the sizing's own
+harness (ideal line currents, ideal balun, 0.5 pF per output). The reviewer
+saw the working tree just before commit 8a8a01d, which differed in two
+values: sink fingers of 1.0/0.5 um and a 0.5 kOhm p load, where 8a8a01d has
+1.2/1 um and 5 kOhm. We reran the reviewer's own scripts on 8a8a01d, and
+each fault below holds there too. The figures are from that rerun unless a
+row says otherwise. The reviewer's output-current servo agrees with
+``make study``'s residue run to the printed digit at every corner (0.32 uA
+at tt, 3.65 uA at ss_cold_low, 2.83 uA at ff_hot_high, with opposite sign
+conventions). None of the faults is fixed yet, and each stays on the pending
+list as ``bostart:review:v1`` to ``v7``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 24 14 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Suggested fix
+     - Covering test or run
+     - Status
+   * - V1
+     - The differential loop has 46.7 to 57.2 deg against the 60 deg row
+       (ss_cold_low 233 MHz and 46.7 deg, reviewer's figures; ``make
+       study`` gives 47 to 57 deg on 8a8a01d). With the boost outputs held
+       at AC, ss_cold_low still has only 54 deg, so a second pole near the
+       unity-gain frequency, most likely the fold node, costs phase too.
+     - high
+     - Raise the boost amplifiers' bandwidth above the main amplifier's, as
+       the plan asks, and cut the fold node's capacitance.
+     - ``dm_loop`` in ``make study`` and ``tests/test_ota.py``
+       (``bostart:op:dm_pm`` rows).
+     - Open.
+   * - V2
+     - The wake misses 20 ns at every corner. Where the static error is
+       small (fs_cold_low, 3.7 mV) it still takes 34 ns of dead time from
+       0 V. With the reviewer's stiff lines it took 54 and 46 ns at
+       fs_cold_low. The line kick of U1 is still there (``nbias`` -93 to
+       -116 mV, ``pbias`` up to +175 mV), the section pushes only 0 to
+       35 uA over the first 15 ns at ss_cold_low against the 45 uA budget,
+       and the n side winds up: the network's current drags ``repn`` and
+       ``cmc_n`` to near 0 V through the small load, so the CM overshoots
+       by 175 to 211 mV.
+     - high
+     - Meet the CM-loop budget, keep the network's current out of the
+       replica nodes or clamp how far ``cmc_n`` can fall below ``repn``,
+       and close U1.
+     - ``wake`` in ``make study`` with the dead time and ``cmc_n`` at the
+       edge; a transient pull-up check over the first 10 ns is not built.
+     - Open.
+   * - V3
+     - The static CM error is up to 30 mV, mostly from the cancelling
+       pairs. The n pair's reference drain sits 0.30 V below to 0.40 V
+       above ``cmc_nh`` (reviewer's figures), and the p pair's held drain
+       sits 0.13 to 0.20 V above ``cmc_p``. The 1:2 mirrors are off by up
+       to 1 uA against an 8 nA budget. With ideal cancelling, 0.2 to 1.5 uA
+       is still left at the outputs.
+     - high
+     - Hold both cancelling drains at the load with a level shift of two
+       devices of the same type, cascode both mirrors, and keep the load
+       current out of the follower replica.
+     - The residue table of ``make study`` and ``test_residue_at_tt``; the
+       ``bostart:op:cm_error`` rows.
+     - Open.
+   * - V4
+     - The branch replica sits inside the correction path. Its section copy
+       (MRBS) has its gate on ``repp``, which the p-network's load current
+       moves, so the replica undoes most of the p-network's action: with
+       the loop split, the p path alone has 31.3 dB of loop gain at DC at
+       tt, against 45.9 dB for the n path (39.9 dB with MRBS's gate held,
+       reviewer's figure). Holding MRBS's gate also drops the CM loop's
+       phase margin to 39 deg at tt (reviewer's figure), so the loop needs
+       compensating anew with that fix.
+     - high
+     - Drive the section copy from a replica that the p-network's current
+       does not reach, and compensate the CM loop for the stronger p path.
+     - A split CM loop (each network's gates driven alone) is not built.
+     - Open.
+   * - V5
+     - The input copy MRBI has its gate on vref, while the real input
+       devices sit at the input common mode. Over vref 0.35 to 0.85 V the
+       CM error reaches 77 mV at tt and 225 mV at ss_cold_low, against the
+       3 mV ``cm_error`` row. With MRBI's gate on an ideal 0.6 V the worst
+       error at tt falls to 21 mV (reviewer's figure).
+     - medium
+     - Take MRBI's gate from the input common mode.
+     - ``vref_sweep`` (stretch row ``cm_error``), not built.
+     - Open.
+   * - V6
+     - At ff_cold_high with vref 0.35 V the CM loop has -46 deg of phase
+       margin and oscillates at 84 MHz with 161 mV peak to peak (reviewer's
+       transient). Holding the boost outputs at AC removes it, so the boost
+       loops take part. At tt with vref 0.35 V a direct operating point
+       finds the outputs at 0 V with no loop gain, while the reviewer's
+       sweep and transient settled at 0.25 V.
+     - high
+     - Compensate the boost loops (as for V1), and give the vref sweep a
+       start that finds the running state.
+     - ``cm_loop`` at vref 0.35 and 0.85 V at every corner, not built.
+     - Open.
+   * - V7
+     - With the outputs at vref plus and minus 0.2 V, the CM loop's
+       unity-gain frequency is 17 to 45 MHz against the plan's 50 MHz, the
+       CM error reaches 37 mV against 2 mV, and at ss_hot_low the loop gain
+       at DC falls from 45.8 dB at balance to 35.5 dB, 0.31 times, against
+       at least half.
+     - medium
+     - Follows the static-error and loop-speed fixes.
+     - ``swing`` bench, not built.
+     - Open.
+
+The reviewer found no fault in power-down (2.8 nA at tt with the lines
+running) or in the plan's device rules for the new devices (fingers, m=1,
+no ideal element in the cell, current-source gates on the lines). Not run:
+the extracted netlist, the real bias cell, mismatch, noise, PSRR, the supply
+with the bias cell and differential slewing.
 
 Planted faults that survived
 ----------------------------
