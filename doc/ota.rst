@@ -643,7 +643,9 @@ What changed
      - the branch replica: fold source and section copies, the input device
        with its gate on vref, the tail copy, a PMOS cascode copy on
        ``pcas`` and the sink with its diode from the top of its cascode,
-       each under its own switch at the cell's switch current density
+       each under its own switch at the cell's switch current density; the
+       input copy is split over ``inp`` and ``inn`` (MRBIP, MRBIN), so that
+       it follows the input common mode as the pair does
    * - MRL, MRLF, MRLFC, MRLT, MRLTC
      - one unit
      - the follower's replica: ``repnh`` sits one follower VGS above
@@ -671,19 +673,21 @@ The CM loop
 output the phase margin is 48 to 57 deg at every corner, so the
 specification's ``cm_pm`` row (45 deg) holds on the schematic. With the
 budget's 0.64 pF it is 52 to 61 deg, and five corners miss the budget's
-60 deg. The unity-gain frequency is only 23 to 48 MHz with 0.5 pF (19 to
+60 deg. The opened harness starts its operating-point search from the
+balance, because a plain search ended on a second DC solution at
+ff_cold_high, with the outputs near a rail and no loop gain. The unity-gain frequency is only 23 to 48 MHz with 0.5 pF (19 to
 39 MHz with 0.64 pF), against 120 MHz.
 
 ==============  ==========  =========  ============
 corner          DC gain     UGF        phase margin
 ==============  ==========  =========  ============
-tt              47.4 dB     37.6 MHz   54 deg
-ss_cold_low     46.8 dB     22.6 MHz   48 deg
-ss_hot_low      45.8 dB     23.4 MHz   55 deg
-ff_cold_high    48.3 dB     47.5 MHz   52 deg
+tt              47.3 dB     37.7 MHz   54 deg
+ss_cold_low     46.8 dB     22.7 MHz   48 deg
+ss_hot_low      45.8 dB     23.5 MHz   55 deg
+ff_cold_high    48.2 dB     47.6 MHz   51 deg
 ff_hot_high     46.9 dB     47.8 MHz   49 deg
-sf_cold_low     48.3 dB     31.5 MHz   57 deg
-fs_cold_low     48.3 dB     27.8 MHz   53 deg
+sf_cold_low     48.2 dB     31.7 MHz   57 deg
+fs_cold_low     48.2 dB     28.0 MHz   53 deg
 ==============  ==========  =========  ============
 
 The limit is each network's transconductance per unit of bias current. A
@@ -706,13 +710,13 @@ Static CM error
 ==============  ========  ======  =====  =======  ==============  ==============  ==============
 corner          CM error  supply  gm in  gain     amplifier       n-network       p-network
 ==============  ========  ======  =====  =======  ==============  ==============  ==============
-tt              +2.13 mV  230 uA  1.27   65.5 dB  -45 MSECA       -75 MFNC        -55 MRPS
-ss_cold_low     +30.2 mV  202 uA  1.52   68.3 dB  -30 MSECA       -112 MRLFC      -149 MPTSP
-ss_hot_low      +19.3 mV  216 uA  1.08   64.6 dB  -39 MSECA       -112 MFNC       -147 MPTSP
-ff_cold_high    -10.9 mV  243 uA  1.58   66.4 dB  -54 MSECA       -63 MRBS        -70 MRPS
-ff_hot_high     -17.0 mV  251 uA  1.14   63.2 dB  -60 MSECA       -164 MFNC       -132 MCPR
-sf_cold_low     +16.6 mV  212 uA  1.52   68.1 dB  -32 MSECA       -69 MRLFC       -107 MPTSP
-fs_cold_low     +3.74 mV  211 uA  1.53   68.2 dB  -35 MSECA       -30 MRBS        -128 MPTSP
+tt              +0.00 mV  230 uA  1.27   65.4 dB  -46 MSECA       -74 MFNC        -55 MRPS
+ss_cold_low     +27.1 mV  202 uA  1.52   68.3 dB  -31 MSECA       -113 MRLFC      -148 MPTSP
+ss_hot_low      +16.7 mV  216 uA  1.08   64.5 dB  -39 MSECA       -111 MFNC       -146 MPTSP
+ff_cold_high    -12.6 mV  244 uA  1.58   66.3 dB  -55 MSECA       -64 MRBS        -70 MRPS
+ff_hot_high     -18.5 mV  251 uA  1.14   63.2 dB  -61 MSECA       -164 MFNC       -132 MCPR
+sf_cold_low     +14.1 mV  213 uA  1.52   68.0 dB  -33 MSECA       -69 MRLFC       -105 MPTSP
+fs_cold_low     +1.36 mV  212 uA  1.53   68.1 dB  -35 MSECA       -31 MRBS        -128 MCPTR
 ==============  ========  ======  =====  =======  ==============  ==============  ==============
 
 The gain now meets 60 dB at every corner (63.2 dB at ff_hot_high) and the
@@ -723,8 +727,9 @@ five corners (the ``ota_supply`` rows). At ss_cold_low the starved p-network
 and its cancelling pair draw 18 uA less, and at ff_hot_high the unit sources
 carry more at their higher VDS. The section runs
 at 12 uA/um, and its VDSsat nearly fills the 0.22 V of the fold node, so it
-misses the saturation margin at every corner. The static error misses at
-every corner, and two quantities set it:
+misses the saturation margin at every corner. The static error meets
+0.5 mV at tt only (0.004 mV) and misses at the other six corners, and two
+quantities set it:
 
 - A current at the outputs, with every actuator at its replica's voltage,
   is corrected by the whole loop's transconductance, which is 2 pi times the
@@ -744,45 +749,46 @@ load). The ideal sources are part of that study deck only.
 ==============  ============  =================  ==============  ===========
 corner          cell          ideal cancelling   n mirror ratio  VSD in, out
 ==============  ============  =================  ==============  ===========
-tt              +0.32 uA      +0.18 uA           2.010           0.47, 0.52 V
-ss_cold_low     +3.66 uA      -0.33 uA           1.914           0.53, 0.25 V
-ss_hot_low      +2.24 uA      +0.81 uA           1.981           0.49, 0.39 V
-ff_cold_high    -2.05 uA      -0.88 uA           2.044           0.44, 0.65 V
-ff_hot_high     -2.84 uA      -0.24 uA           2.056           0.39, 0.78 V
-sf_cold_low     +2.43 uA      -0.47 uA           1.948           0.46, 0.29 V
-fs_cold_low     +0.54 uA      -1.49 uA           1.970           0.51, 0.39 V
+tt              +0.00 uA      -0.16 uA           2.010           0.47, 0.52 V
+ss_cold_low     +3.30 uA      -0.72 uA           1.913           0.53, 0.25 V
+ss_hot_low      +1.94 uA      +0.48 uA           1.981           0.49, 0.39 V
+ff_cold_high    -2.39 uA      -1.23 uA           2.043           0.44, 0.65 V
+ff_hot_high     -3.08 uA      -0.48 uA           2.055           0.39, 0.78 V
+sf_cold_low     +2.07 uA      -0.87 uA           1.947           0.46, 0.29 V
+fs_cold_low     +0.20 uA      -1.86 uA           1.970           0.51, 0.39 V
 ==============  ============  =================  ==============  ===========
 
-With ideal cancelling, 0.2 to 1.5 uA is left, which is the replicas' own
-residue. The rest comes from the cancelling paths, and the n-network's 1:2
+With ideal cancelling, 0.2 to 1.9 uA is left, which is the replicas' own
+residue, and at tt the two residues happen to cancel. The rest comes from the cancelling paths, and the n-network's 1:2
 mirror shows why. Its diode runs at its VSG while its output runs at vdd
 minus ``cmc_nh``, so its ratio moves from 1.914 at ss_cold_low (0.25 V
 left for the output) to 2.056 at ff_hot_high (0.78 V), a 4 % and a 3 %
 error on a 6 uA current that the network corrects with 14 uS. A cascoded
 mirror does not fit at ss_cold_low, where ``cmc_nh`` sits 0.2 V below vdd.
 
-The first sizing reached 0.31 mV at tt only because residues of opposite
-sign happened to cancel there. Its loop had no phase margin.
+The first sizing reached 0.31 mV at tt for the same reason, residues of
+opposite sign. Its loop had no phase margin.
 
 Pull-up, pull-down and the wake
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With both outputs held at 0 V the cell pushes 48 uA into each at ss_cold_low
-and 57 uA at fs_cold_low, through the CM section. Held at vdd, it pulls 110
-and 126 uA through the sinks. Both meet 45 uA, but the pull-up now rests on
+and 57 uA at fs_cold_low, through the CM section. Held at vdd, it pulls 111
+and 127 uA through the sinks. Both meet 45 uA, but the pull-up now rests on
 the section's balance current, because the small p load moves ``cmc_p`` only
 a little, so the lines must not fall below 0.93 times tt at ss_cold_low.
 
-The wake no longer rings, but it never enters the band around vref, because
-the final value is the static error:
+The wake no longer rings. It enters the band around vref only at tt from
+vdd, after 108 ns against the 20 ns of the settle rows. Elsewhere the final
+value is the static error:
 
 ==============  ======  ===========  ============  =========  ============
 corner          preset  final error  to its final  dead time  cmc_n at edge
 ==============  ======  ===========  ============  =========  ============
-tt              low     2.2 mV       never         27.9 ns    0.498 V
-tt              high    2.1 mV       108.2 ns      1.2 ns     0.872 V
-ss_cold_low     low     30.7 mV      never         36.1 ns    0.369 V
-ss_cold_low     high    30.2 mV      108.5 ns      39.9 ns    0.324 V
+tt              low     0.1 mV       never         27.9 ns    0.493 V
+tt              high    0.0 mV       108.2 ns      1.2 ns     0.870 V
+ss_cold_low     low     27.8 mV      never         44.1 ns    0.351 V
+ss_cold_low     high    27.1 mV      78.1 ns       9.0 ns     0.490 V
 ==============  ======  ===========  ============  =========  ============
 
 "To its final" is the time to stay within 1 mV of the run's own final
@@ -790,7 +796,9 @@ error, and "never" there means the error still moved by more than 1 mV over
 the last 50 ns. The dead time runs from the edge until the error has fallen
 by a tenth. ``cmc_n`` floats while ``en`` is low, and where it sits at the
 edge decides the first tens of ns: from 0 V the sinks still hold the outputs
-down, and from vdd at ss_cold_low they are too weak to pull them down.
+down. Its value there is the power-down operating point's, which rests on
+leakage, and the wake deck adds 1 TOhm from every node to ground because
+that operating point did not converge at ss_cold_low without it.
 
 Bias lines
 ~~~~~~~~~~

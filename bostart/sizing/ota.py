@@ -204,7 +204,9 @@ def build():
     cell.pmos("MSWRB", "rbtop", "enb", "vdd", *scaled(g["switch_fold"], 1 / scale))
     cell.pmos("MRBF", "rbfold", "pbias", "rbtop", *psource(c["fixed"] / scale))
     cell.pmos("MRBS", "rbfold", "repp", "rbtop", *actuator("p", c["section"] / scale))
-    cell.nmos("MRBI", "rbfold", "vref", "rbtail", *scaled(g["input"], 1 / scale))
+    # the input copy is split over both inputs, so that it follows the input common mode as the pair does
+    cell.nmos("MRBIP", "rbfold", "inp", "rbtail", *scaled(g["input"], 1 / scale / 2))
+    cell.nmos("MRBIN", "rbfold", "inn", "rbtail", *scaled(g["input"], 1 / scale / 2))
     cell.nmos("MRBT", "rbtail", "nbias", "rbtsw", *nsource(c["tail"] / 2 / scale))
     cell.nmos("MSWRBT", "rbtsw", "en", "vss", *scaled(g["switch_tail"], 1 / 2 / scale))
     boost_cascode = c["boost_source"] - c["boost_tail"] / 2
@@ -468,6 +470,9 @@ def wake_deck(corner, netlist, voltages, preset, load=LOAD):
         "Sp outp preset hold 0 preset_switch",
         "Sn outn preset hold 0 preset_switch",
         ".model preset_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12",
+        # with en low the replica's inner nodes float, and the operating point at the start
+        # turns to NaN at ss_cold_low without a tiny conductance on every node
+        ".option rshunt=1e12",
         ".control",
         f"tran 0.05n {WAKE_STOP:g} 0 0.05n",
         f"meas tran cmcn_edge find v(x1.cmcn) at={edge:g}",
@@ -679,6 +684,9 @@ def open_loop(corner, netlist, out=None, load=LOAD):
         "Csensep sensep cmdrive 1T",
         "Csensen sensen cmdrive 1T",
         "Vcm cmdrive 0 dc 0 ac 1",
+        # a plain search can end on a second DC solution with the outputs near a
+        # rail and no loop gain, so it starts from the balance
+        f".nodeset v(outp)={VREF:g} v(outn)={VREF:g}",
     ]
 
 
