@@ -458,8 +458,8 @@ each fault below holds there too. The figures are from that rerun unless a
 row says otherwise. The reviewer's output-current servo agrees with
 ``make study``'s residue run to the printed digit at every corner (0.32 uA
 at tt, 3.65 uA at ss_cold_low, 2.83 uA at ff_hot_high, with opposite sign
-conventions). None of the faults is fixed yet, and each stays on the pending
-list as ``bostart:review:v1`` to ``v7``.
+conventions). V5 is fixed, the others are open, and each stays on the
+pending list as ``bostart:review:v1`` to ``v7``.
 
 .. list-table::
    :header-rows: 1
@@ -537,7 +537,10 @@ list as ``bostart:review:v1`` to ``v7``.
      - medium
      - Take MRBI's gate from the input common mode.
      - ``vref_sweep`` (stretch row ``cm_error``), not built.
-     - Open.
+     - Fixed in 28a98dd: the input copy is split over ``inp`` and ``inn``
+       (MRBIP, MRBIN), and the CM error at tt and vref 0.6 V fell from
+       2.1 mV to 0.004 mV. The sweep that shows the fix over the whole
+       vref range is not built.
    * - V6
      - At ff_cold_high with vref 0.35 V the CM loop has -46 deg of phase
        margin and oscillates at 84 MHz with 161 mV peak to peak (reviewer's

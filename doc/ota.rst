@@ -834,9 +834,21 @@ What it would take
 ~~~~~~~~~~~~~~~~~~
 
 The figures in this section come from ``make study`` on the commit that adds
-it. The next sizing has to raise the networks' transconductance per current
-or find a way to hold 0.1 % matching where the headroom is 0.2 V. The
-candidates are a narrower linear range for the sensing pairs (the swing
-budget is ours, not the specification's), a cancelling mirror whose diode
-sits at the load's voltage, and a CM loop with a high-gain node and Miller
-compensation, which changes the plan and needs a review of its own.
+this paragraph. The next sizing has to raise the networks' transconductance
+per current or hold 0.1 % matching where the headroom is 0.2 V. At
+ss_cold_low ``cmc_nh`` sits 0.22 V below vdd, because it carries the sinks'
+VGS plus the follower's, and a cascoded cancelling mirror needs about
+0.25 V there. At ff_hot_high the same node falls to 0.49 V, just above what
+the reference devices need. Two NMOS VGS between the network and the sinks
+make that window too narrow.
+
+The candidate we would try first folds the n-network's output instead. The
+reference drains would meet a PMOS common-gate device at a fixed node, held
+well inside both limits, and the common-gate device would drive the sinks'
+gates directly, so that the follower, its replica and its VGS leave the
+path. The cancelling current would then come from a PMOS source at that
+fixed node, whose drain voltage a copy on the cancelling pair's side can
+match. The other candidates are a narrower linear range for the sensing
+pairs (the swing budget is the plan's, not the specification's) and a CM
+loop with a high-gain node and Miller compensation. Each changes the plan
+and needs a review of its own.
