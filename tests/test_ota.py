@@ -85,30 +85,19 @@ def test_saturation(points, corner, part):
 
 
 @pytest.fixture(scope="module")
-def pulled(tmp_path_factory):
-    found = ota.pull_up(["ss_cold_low", "fs_cold_low"], tmp_path_factory.mktemp("pull_up"))
-    return {row["corner"]: row for row in found}
+def rails(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rails")
+    found = ota.pull_up(list(ota.SLEWING_CORNERS), folder / "up") + ota.pull_down(list(ota.SLEWING_CORNERS), folder / "down")
+    return {(row["corner"], "pull_up" if "pull_up" in row else "pull_down"): row for row in found}
 
 
-@pytest.mark.parametrize("corner", ["ss_cold_low", "fs_cold_low"])
-def test_pull_up_from_0_v(pulled, corner):
-    row = pulled[corner]
-    assert row["pull_up"] >= ota.PULL_UP_BUDGET
-    # the CM section carries it through the PMOS cascode, not the fixed source
-    assert row["branches"]["MSECA"] >= ota.PULL_UP_BUDGET
-
-
-@pytest.fixture(scope="module")
-def pushed(tmp_path_factory):
-    found = ota.pull_down(["ss_cold_low", "fs_cold_low"], tmp_path_factory.mktemp("pull_down"))
-    return {row["corner"]: row for row in found}
-
-
-@pytest.mark.parametrize("corner", ["ss_cold_low", "fs_cold_low"])
-def test_pull_down_from_vdd(pushed, corner):
-    row = pushed[corner]
-    assert row["pull_down"] >= ota.SLEWING_BUDGET
-    assert row["branches"]["MSINKA"] >= ota.SLEWING_BUDGET
+@pytest.mark.parametrize("corner, drive, branch", [(corner, "pull_up", "MSECA") for corner in ota.SLEWING_CORNERS]
+                         + [(corner, "pull_down", "MSINKA") for corner in ota.SLEWING_CORNERS])
+def test_slewing_from_either_rail(rails, corner, drive, branch):
+    # from 0 V the CM section carries it through the PMOS cascode, from vdd the sinks
+    row = rails[(corner, drive)]
+    assert row[drive] >= ota.SLEWING_BUDGET
+    assert row["branches"][branch] >= ota.SLEWING_BUDGET
 
 
 def test_wake_runs_and_holds_the_preset(tmp_path):

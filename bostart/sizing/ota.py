@@ -698,79 +698,59 @@ def opened_netlist(folder):
     return netlist.resolve()
 
 
-def cm_loop(corner_names, folder, out=None, load=LOAD):
-    """CM loop gain with the loop opened at the sensing gates: DC gain, unity-gain frequency, phase margin."""
-    folder = Path(folder)
-    netlist = opened_netlist(folder)
-    chosen = corners.pick(corner_names)
-    decks = []
-    for corner in chosen:
-        lines = open_loop(corner, netlist, out, load) + [
-            ".control",
-            "op",
-            "ac dec 40 1e3 1e10",
-            "let loop = -(v(outp) + v(outn)) / 2",
-            "let magnitude = abs(loop)",
-            "let phase = 180 / pi * cph(loop)",
-            "meas ac dc_gain find magnitude at=1e3",
-            "meas ac dc_phase find phase at=1e3",
-            "meas ac ugf when magnitude=1 fall=1",
-            "meas ac phase_at_ugf find phase when magnitude=1 fall=1",
-            ".endc",
-            ".end",
-            "",
-        ]
-        decks.append(("\n".join(lines), folder / corner.name))
+LOOP_MEASURES = ("dc_gain", "dc_phase", "ugf", "phase_at_ugf")
+
+
+def loop_gain(jobs, expression, kind):
+    """DC gain, unity-gain frequency and phase margin of a loop gain expression, one deck per corner.
+
+    jobs holds (corner, harness lines, folder); the loop must be negative feedback at DC.
+    """
+    decks = [("\n".join(lines + [
+        ".control",
+        "op",
+        "ac dec 40 1e3 1e10",
+        f"let loop = {expression}",
+        "let magnitude = abs(loop)",
+        "let phase = 180 / pi * cph(loop)",
+        "meas ac dc_gain find magnitude at=1e3",
+        "meas ac dc_phase find phase at=1e3",
+        "meas ac ugf when magnitude=1 fall=1",
+        "meas ac phase_at_ugf find phase when magnitude=1 fall=1",
+        ".endc",
+        ".end",
+        "",
+    ]), folder) for _, lines, folder in jobs]
     found = []
-    for corner, output in zip(chosen, spice.run_many(decks)):
+    for (corner, _, folder), output in zip(jobs, spice.run_many(decks)):
         printed = spice.measures(output)
-        missing = [name for name in ("dc_gain", "dc_phase", "ugf", "phase_at_ugf") if name not in printed]
+        missing = [name for name in LOOP_MEASURES if name not in printed]
         if missing:
-            raise spice.SimulationError(f"{folder / corner.name}: the CM loop run printed no {', '.join(missing)}")
+            raise spice.SimulationError(f"{folder}: the {kind} loop run printed no {', '.join(missing)}")
         if abs(printed["dc_phase"]) > 45:
-            raise spice.SimulationError(f"{folder / corner.name}: the CM loop is not negative feedback at DC "
+            raise spice.SimulationError(f"{folder}: the {kind} loop is not negative feedback at DC "
                                         f"(phase {printed['dc_phase']:.0f} deg)")
         found.append({"corner": corner.name, "dc_gain": printed["dc_gain"], "ugf": printed["ugf"],
                       "phase_margin": 180 + printed["phase_at_ugf"]})
     return found
+
+
+def cm_loop(corner_names, folder, out=None, load=LOAD):
+    """CM loop gain with the loop opened at the sensing gates: DC gain, unity-gain frequency, phase margin."""
+    folder = Path(folder)
+    netlist = opened_netlist(folder)
+    jobs = [(corner, open_loop(corner, netlist, out, load), folder / corner.name)
+            for corner in corners.pick(corner_names)]
+    return loop_gain(jobs, "-(v(outp) + v(outn)) / 2", "CM")
 
 
 def dm_loop(corner_names, folder, out=None, netlist=NETLIST, load=LOAD):
     """Differential loop gain in the harness: the balun's feedback holds at DC and is cut at AC."""
     folder = Path(folder)
-    chosen = corners.pick(corner_names)
-    decks = []
-    for corner in chosen:
-        lines = circuit(corner, Path(netlist).resolve(), line_voltages(corner, out)) + [
-            f"Cp outp 0 {load:g}",
-            f"Cn outn 0 {load:g}",
-            ".control",
-            "op",
-            "ac dec 40 1e3 1e10",
-            "let loop = (v(outp) - v(outn)) / (v(inp) - v(inn))",
-            "let magnitude = abs(loop)",
-            "let phase = 180 / pi * cph(loop)",
-            "meas ac dc_gain find magnitude at=1e3",
-            "meas ac dc_phase find phase at=1e3",
-            "meas ac ugf when magnitude=1 fall=1",
-            "meas ac phase_at_ugf find phase when magnitude=1 fall=1",
-            ".endc",
-            ".end",
-            "",
-        ]
-        decks.append(("\n".join(lines), folder / corner.name))
-    found = []
-    for corner, output in zip(chosen, spice.run_many(decks)):
-        printed = spice.measures(output)
-        missing = [name for name in ("dc_gain", "dc_phase", "ugf", "phase_at_ugf") if name not in printed]
-        if missing:
-            raise spice.SimulationError(f"{folder / corner.name}: the DM loop run printed no {', '.join(missing)}")
-        if abs(printed["dc_phase"]) > 45:
-            raise spice.SimulationError(f"{folder / corner.name}: the DM loop is not negative feedback at DC "
-                                        f"(phase {printed['dc_phase']:.0f} deg)")
-        found.append({"corner": corner.name, "dc_gain": printed["dc_gain"], "ugf": printed["ugf"],
-                      "phase_margin": 180 + printed["phase_at_ugf"]})
-    return found
+    jobs = [(corner, circuit(corner, Path(netlist).resolve(), line_voltages(corner, out))
+             + [f"Cp outp 0 {load:g}", f"Cn outn 0 {load:g}"], folder / corner.name)
+            for corner in corners.pick(corner_names)]
+    return loop_gain(jobs, "(v(outp) - v(outn)) / (v(inp) - v(inn))", "DM")
 
 
 def ideal_cancelling(text):
@@ -1083,20 +1063,20 @@ def wake_table(found):
     return "\n".join(lines)
 
 
-def pull_up_table(found):
-    lines = [f"{'corner':13} {'pull-up':>9}  " + "  ".join(f"{name:>7}" for name in PULL_UP)]
+def held_table(found, key, branches):
+    lines = [f"{'corner':13} {key.replace('_', '-'):>9}  " + "  ".join(f"{name:>7}" for name in branches)]
     for row in found:
-        lines.append(f"{row['corner']:13} {row['pull_up'] * 1e6:6.0f} uA  "
-                     + "  ".join(f"{row['branches'][name] * 1e6:5.0f}uA" for name in PULL_UP))
+        lines.append(f"{row['corner']:13} {row[key] * 1e6:6.0f} uA  "
+                     + "  ".join(f"{row['branches'][name] * 1e6:5.0f}uA" for name in branches))
     return "\n".join(lines)
+
+
+def pull_up_table(found):
+    return held_table(found, "pull_up", PULL_UP)
 
 
 def pull_down_table(found):
-    lines = [f"{'corner':13} {'pull-down':>9}  " + "  ".join(f"{name:>7}" for name in PULL_DOWN)]
-    for row in found:
-        lines.append(f"{row['corner']:13} {row['pull_down'] * 1e6:6.0f} uA  "
-                     + "  ".join(f"{row['branches'][name] * 1e6:5.0f}uA" for name in PULL_DOWN))
-    return "\n".join(lines)
+    return held_table(found, "pull_down", PULL_DOWN)
 
 
 def table(points):
