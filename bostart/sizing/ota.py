@@ -198,13 +198,12 @@ def build():
     cell.rppd("RLN", "cmcnh", "repnh", RESISTOR["load_n"])
     cell.rppd("RLP", "cmcp", "repp", RESISTOR["load_p"])
 
-    # branch replica: an eighth of one output branch with its own switches, the input device
-    # on vref and the sink's diode taken from the top of its cascode, so that repn is the gate
-    # voltage at which the sinks carry exactly what the fold sources leave over
+    # branch replica: an eighth of one output branch with its own switches, the input devices
+    # on the inputs and the sink's diode taken from the top of its cascode, so that repn is the
+    # gate voltage at which the sinks carry exactly what the fold sources leave over
     cell.pmos("MSWRB", "rbtop", "enb", "vdd", *scaled(g["switch_fold"], 1 / scale))
     cell.pmos("MRBF", "rbfold", "pbias", "rbtop", *psource(c["fixed"] / scale))
     cell.pmos("MRBS", "rbfold", "repp", "rbtop", *actuator("p", c["section"] / scale))
-    # the input copy is split over both inputs, so that it follows the input common mode as the pair does
     cell.nmos("MRBIP", "rbfold", "inp", "rbtail", *scaled(g["input"], 1 / scale / 2))
     cell.nmos("MRBIN", "rbfold", "inn", "rbtail", *scaled(g["input"], 1 / scale / 2))
     cell.nmos("MRBT", "rbtail", "nbias", "rbtsw", *nsource(c["tail"] / 2 / scale))
@@ -397,10 +396,14 @@ PULL_UP = {"MPCA": "PMOS cascode, side a", "MSECA": "CM section, side a", "MFIXA
 PULL_DOWN = {"MNCA": "NMOS cascode, side a", "MSINKA": "sink, side a"}
 
 
+def branch_probe(name):
+    model = "sg13_lv_pmos" if name in PULL_UP else "sg13_lv_nmos"
+    return f"{probe({'name': name, 'model': model})}[ids]"
+
+
 def hold_deck(corner, netlist, voltages, level, branches):
     """Both outputs held at one level: the current that the cell drives into each."""
-    model = {name: "sg13_lv_pmos" if name.startswith(("MPC", "MSEC", "MFIX")) else "sg13_lv_nmos" for name in branches}
-    currents = " ".join(f"{probe({'name': name, 'model': model[name]})}[ids]" for name in branches)
+    currents = " ".join(branch_probe(name) for name in branches)
     return "\n".join(circuit(corner, netlist, voltages) + [
         f"Vholdp outp 0 {level:g}",
         f"Vholdn outn 0 {level:g}",
@@ -416,10 +419,6 @@ def hold_deck(corner, netlist, voltages, level, branches):
     ])
 
 
-def pull_up_deck(corner, netlist, voltages):
-    return hold_deck(corner, netlist, voltages, 0.0, PULL_UP)
-
-
 def held(corner_names, folder, out, netlist, rail):
     folder = Path(folder)
     chosen = corners.pick(corner_names)
@@ -432,9 +431,7 @@ def held(corner_names, folder, out, netlist, rail):
         printed = spice.values(output)
         if "pushed" not in printed or "pulled" not in printed:
             raise spice.SimulationError(f"{folder / corner.name}: the held-output run printed no currents")
-        model = {name: "sg13_lv_pmos" if rail == "low" else "sg13_lv_nmos" for name in branches}
-        currents = {name: abs(printed.get(f"{probe({'name': name, 'model': model[name]})}[ids]", math.nan))
-                    for name in branches}
+        currents = {name: abs(printed.get(branch_probe(name), math.nan)) for name in branches}
         drive = printed["pushed"] if rail == "low" else printed["pulled"]
         found.append({"corner": corner.name, "pull_up" if rail == "low" else "pull_down": drive,
                       "branches": currents})
