@@ -641,11 +641,11 @@ What changed
    * - MRB*, MRNC, MRNS, MSWRB, MSWRBT, MSWRN
      - an eighth of one branch
      - the branch replica: fold source and section copies, the input device
-       with its gate on vref, the tail copy, a PMOS cascode copy on
-       ``pcas`` and the sink with its diode from the top of its cascode,
-       each under its own switch at the cell's switch current density; the
-       input copy is split over ``inp`` and ``inn`` (MRBIP, MRBIN), so that
-       it follows the input common mode as the pair does
+       copy split over ``inp`` and ``inn`` (MRBIP, MRBIN) so that it follows
+       the input common mode as the pair does, the tail copy, a PMOS cascode
+       copy on ``pcas`` and the sink with its diode from the top of its
+       cascode, each under its own switch at the cell's switch current
+       density
    * - MRL, MRLF, MRLFC, MRLT, MRLTC
      - one unit
      - the follower's replica: ``repnh`` sits one follower VGS above
@@ -673,10 +673,11 @@ The CM loop
 output the phase margin is 48 to 57 deg at every corner, so the
 specification's ``cm_pm`` row (45 deg) holds on the schematic. With the
 budget's 0.64 pF it is 52 to 61 deg, and five corners miss the budget's
-60 deg. The opened harness starts its operating-point search from the
-balance, because a plain search ended on a second DC solution at
-ff_cold_high, with the outputs near a rail and no loop gain. The unity-gain frequency is only 23 to 48 MHz with 0.5 pF (19 to
-39 MHz with 0.64 pF), against 120 MHz.
+60 deg. The unity-gain frequency is only 23 to 48 MHz with 0.5 pF (19 to
+39 MHz with 0.64 pF), against 120 MHz. The opened harness starts its
+operating-point search from the balance, because a plain search ended on a
+second DC solution at ff_cold_high, with the outputs near a rail and no loop
+gain.
 
 ==============  ==========  =========  ============
 corner          DC gain     UGF        phase margin
@@ -833,8 +834,7 @@ and ss_cold_low must stay within 1.39 / 0.93 = 1.5, tighter than the plan's
 What it would take
 ~~~~~~~~~~~~~~~~~~
 
-The figures in this section come from ``make study`` on the commit that adds
-this paragraph. The next sizing has to raise the networks' transconductance
+The figures in this section come from ``make study`` on commit 28a98dd. The next sizing has to raise the networks' transconductance
 per current or hold 0.1 % matching where the headroom is 0.2 V. At
 ss_cold_low ``cmc_nh`` sits 0.22 V below vdd, because it carries the sinks'
 VGS plus the follower's, and a cascoded cancelling mirror needs about
