@@ -45,6 +45,12 @@ xschem/ota_core.sch: design/sizes.json bostart/sizing/schematic.py
 ring: gds
 	$(PYTHON) -m bostart.checks.ring $(GDS)
 
+latchup: gds
+	$(PYTHON) -m bostart.checks.latchup $(GDS)
+
+widespace: gds
+	$(PYTHON) -m bostart.checks.widespace $(GDS)
+
 fingers: gds netlists
 	$(PYTHON) -m bostart.checks.fingers $(foreach cell,$(CELLS),build/gds/$(cell).gds build/netlist/$(cell).spice)
 
@@ -75,7 +81,7 @@ design/sizes.json: bostart/sizing/ota.py
 study: $(TABLES) build/netlist/ota_core.spice
 	$(PYTHON) -m bostart.sizing.study
 
-signoff: build/.setup gds netlists ring fingers
+signoff: build/.setup gds netlists ring fingers latchup widespace
 	signoff run signoff/ota.toml
 
 test: build/.setup $(TABLES) build/netlist/ota_core.spice

@@ -71,9 +71,24 @@ RULES = {
     "M1.b": 180,
     "M1.c1": 50,      # Metal1 endcap enclosure of Cont
     "M1.d": 90000,    # Metal1 area, nm2
+    "M1.e": 220,      # Metal1 space beside a line wider than M1.e_w over a run above M1.e_cr
+    "M1.e_w": 300,
+    "M1.e_cr": 1000,
+    "M1.f": 600,      # the same for lines wider than 10 um over a run above 10 um
+    "M1.f_w": 10000,
+    "M1.f_cr": 10000,
     "Mx.a": 200,      # Metal2 to Metal5 width
     "Mx.b": 210,      # Metal2 to Metal5 space
     "Mx.d": 144000,   # Metal2 to Metal5 area, nm2
+    "Mx.e": 240,      # Metal2 to Metal5 space beside a line wider than Mx.e_w over a run above Mx.e_cr
+    "Mx.e_w": 390,
+    "Mx.e_cr": 1000,
+    "Mx.f": 600,
+    "Mx.f_w": 10000,
+    "Mx.f_cr": 10000,
+    "TM2.bR": 5000,   # TopMetal2 space beside a line wider than 5 um over a run above 50 um
+    "TM2.bR_w": 5000,
+    "TM2.bR_cr": 50000,
     "V1.a": 190,      # Via1 to Via4 size
     "V1.b": 220,      # Via1 to Via4 space
     "V1.c1": 50,      # metal endcap enclosure of a via, below and above

@@ -162,3 +162,52 @@ Four faults are planted by signoff's faults check, each a patch under
      - device MA1 of ``pair_abba`` goes from ``ng=2`` to ``ng=1`` at the same
        total width
      - fingers check, 12 fingers of W 1 um drawn against 10
+
+Latch-up and wide-line spacing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two more of our checks read the built GDS the same way as ``ring``. The
+``latchup`` check (``make latchup``) measures how far every part of N+ Activ
+outside NWell lies from the nearest substrate tie (ptap). This covers NMOS
+sources and drains and N+ taps, but not the channel under a gate. It prints the
+worst distance in each file and where it is, for example::
+
+    latchup: build/gds/mirror_1to2.gds: worst N+ Activ 3.005 um from a substrate tie at (-1.730, 1.000) um, within LU.b 20.000 um
+
+Note that the kit's deck only flags N+ Activ that does not reach the grown ties
+at all, so a long source that starts inside the limit and ends past it passes
+there and fails here.
+
+The ``widespace`` check (``make widespace``) takes the parts of each metal line
+wider than a rule's width and measures the space from them to any metal of the
+same layer, the same line included, where the two run in parallel for longer
+than the rule's run. It reports the largest shortfall in each file with its
+place and rule. TopMetal2 inside an IND area is left out, as the rule asks.
+
+A value exactly at a limit passes. A file that cannot be read, or that holds no
+Activ (``latchup``) or no metal (``widespace``), stops the check with exit 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Applies to
+     - Limit
+   * - LU.b
+     - N+ Activ outside NWell
+     - at most 20 um from a ptap
+   * - M1.e
+     - Metal1 wider than 0.3 um, parallel run over 1 um
+     - space at least 0.22 um
+   * - M1.f
+     - Metal1 wider than 10 um, parallel run over 10 um
+     - space at least 0.6 um
+   * - M2.e to M5.e
+     - Metal2 to Metal5 wider than 0.39 um, parallel run over 1 um
+     - space at least 0.24 um
+   * - M2.f to M5.f
+     - Metal2 to Metal5 wider than 10 um, parallel run over 10 um
+     - space at least 0.6 um
+   * - TM2.bR
+     - TopMetal2 outside IND wider than 5 um, parallel run over 50 um
+     - space at least 5 um
