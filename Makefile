@@ -15,7 +15,7 @@ SOURCES := $(wildcard bostart/*.py bostart/primitives/*.py)
 TABLES := build/gmid/.built
 TABLE_SOURCES := bostart/sizing/gmid.py bostart/sizing/spice.py bostart/sizing/corners.py signoff/ota.limits.toml
 
-.PHONY: all setup gds netlists signoff test ring fingers gmid sizes study clean
+.PHONY: all setup gds netlists signoff test ring latchup widespace fingers gmid sizes study clean
 
 all: gds netlists
 

@@ -37,6 +37,8 @@ LAYERS = {
     "Metal5": (67, 0),
     "Metal5.pin": (67, 2),
     "Metal5.text": (67, 25),
+    "TopMetal2": (134, 0),
+    "IND": (27, 0),
 }
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]

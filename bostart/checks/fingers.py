@@ -7,7 +7,7 @@ from collections import Counter
 import klayout.db as db
 
 from bostart import spicetext
-from bostart.checks.ring import CannotCheck, Where, flat, merged, read_layout
+from bostart.checks.gds import CannotCheck, Where, flat, merged, read_layout
 
 NAME = "fingers"
 

@@ -5,7 +5,6 @@ import sys
 
 import klayout.db as db
 
-from bostart.checks.gds import CannotCheck  # noqa: F401  fingers.py imports it from here
 from bostart.checks.gds import Where, dbu_length, flat, merged, polygons, read_layout, run
 from bostart.kit import RULES
 

@@ -6,12 +6,9 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from bostart.checks.gds import CannotCheck, Where, dbu_length, flat, merged, read_layout, run
-from bostart.kit import LAYERS, METALS, RULES
+from bostart.kit import METALS, RULES
 
 NAME = "widespace"
-
-# kit.LAYERS has no TopMetal2 or IND yet, so they are named here
-LAYERS_HERE = dict(LAYERS, TopMetal2=(134, 0), IND=(27, 0))
 
 
 @dataclass(frozen=True)
@@ -57,7 +54,7 @@ class Violation:
 def check(path):
     layout, top = read_layout(path)
     where = Where(layout.dbu)
-    layers = {name: flat(layout, top, name, LAYERS_HERE) for name in [*METALS, "TopMetal2", "IND"]}
+    layers = {name: flat(layout, top, name) for name in [*METALS, "TopMetal2", "IND"]}
     if all(layers[name].is_empty() for name in [*METALS, "TopMetal2"]):
         raise CannotCheck("no shapes on Metal1 to Metal5 or TopMetal2")
 
