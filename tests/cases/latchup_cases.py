@@ -1,9 +1,9 @@
 """Substrate ties and N+ Activ for the latch-up check, written as GDS into a given folder."""
 
-import random
-from pathlib import Path
 
 import klayout.db as db
+
+import gds_writer
 
 # written out here, not taken from bostart.kit, so a wrong number in kit.py shows up as a failure
 LAYERS = {"Activ": (1, 0), "pSD": (14, 0), "NWell": (31, 0), "Metal1": (8, 0)}
@@ -14,19 +14,15 @@ NWELL_OVER_NTAP = 310
 
 
 def _layout():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    return layout
+    return gds_writer.layout()
 
 
 def _put(layout, cell, name, box):
-    cell.shapes(layout.layer(*LAYERS[name])).insert(box)
+    gds_writer.put(layout, cell, LAYERS, name, box)
 
 
 def _write(layout, folder, name):
-    path = Path(folder) / f"{name}.gds"
-    layout.write(str(path))
-    return path
+    return gds_writer.write(layout, folder, name)
 
 
 def tie(layout, cell, x, y):
@@ -118,16 +114,9 @@ def metal_only_case(folder, name="metal_only"):
 
 
 def garbled_case(folder, name="garbled", size=4096, seed=2):
-    """Random bytes in a file named .gds."""
-    path = Path(folder) / f"{name}.gds"
-    path.write_bytes(random.Random(seed).randbytes(size))
-    return path
+    return gds_writer.garbled(folder, name, size, seed)
 
 
 def truncated_case(folder, name="truncated"):
-    """A real GDS cut off in the middle."""
     good, _ = distance_case(folder, 5000, name=f"{name}_whole")
-    data = good.read_bytes()
-    path = Path(folder) / f"{name}.gds"
-    path.write_bytes(data[: len(data) // 2])
-    return path
+    return gds_writer.truncated(good, folder, name)

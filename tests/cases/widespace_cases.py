@@ -1,9 +1,8 @@
 """Wide metal lines and their neighbours for the wide-line spacing check, written as GDS."""
 
-import random
-from pathlib import Path
-
 import klayout.db as db
+
+import gds_writer
 
 # written out here, not taken from bostart.kit, so a wrong number in kit.py shows up as a failure
 LAYERS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
@@ -16,19 +15,15 @@ OVERHANG = 1000   # the wide line runs on this far past each end of its neighbou
 
 
 def _layout():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    return layout
+    return gds_writer.layout()
 
 
 def _put(layout, cell, name, box):
-    cell.shapes(layout.layer(*LAYERS[name])).insert(box)
+    gds_writer.put(layout, cell, LAYERS, name, box)
 
 
 def _write(layout, folder, name):
-    path = Path(folder) / f"{name}.gds"
-    layout.write(str(path))
-    return path
+    return gds_writer.write(layout, folder, name)
 
 
 def pair(layout, cell, layer, width, space, run):
@@ -87,16 +82,9 @@ def activ_only_case(folder, name="activ_only"):
 
 
 def garbled_case(folder, name="garbled", size=4096, seed=3):
-    """Random bytes in a file named .gds."""
-    path = Path(folder) / f"{name}.gds"
-    path.write_bytes(random.Random(seed).randbytes(size))
-    return path
+    return gds_writer.garbled(folder, name, size, seed)
 
 
 def truncated_case(folder, name="truncated"):
-    """A real GDS cut off in the middle."""
     good, _ = pair_case(folder, "Metal1", 400, 300, 2000, name=f"{name}_whole")
-    data = good.read_bytes()
-    path = Path(folder) / f"{name}.gds"
-    path.write_bytes(data[: len(data) // 2])
-    return path
+    return gds_writer.truncated(good, folder, name)
