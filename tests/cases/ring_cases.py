@@ -1,9 +1,8 @@
 """Synthetic guard-ring layouts for the ring check, written as GDS into a given folder."""
 
-import random
-from pathlib import Path
-
 import klayout.db as db
+
+import gds_writer
 
 # written out here, not taken from bostart.kit, so a wrong number in kit.py shows up as a failure
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
@@ -19,19 +18,15 @@ NWELL_OVER_NTAP = 240
 
 
 def _layout():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    return layout
+    return gds_writer.layout()
 
 
 def _put(layout, cell, name, region):
-    cell.shapes(layout.layer(*LAYERS[name])).insert(region)
+    gds_writer.put(layout, cell, LAYERS, name, region)
 
 
 def _write(layout, folder, name):
-    path = Path(folder) / f"{name}.gds"
-    layout.write(str(path))
-    return path
+    return gds_writer.write(layout, folder, name)
 
 
 def _gap_box(side, x, y, width):
@@ -178,19 +173,12 @@ def no_ring_case(folder, name="no_ring"):
 
 
 def garbled_case(folder, name="garbled", size=4096, seed=1):
-    """Random bytes in a file named .gds."""
-    path = Path(folder) / f"{name}.gds"
-    path.write_bytes(random.Random(seed).randbytes(size))
-    return path
+    return gds_writer.garbled(folder, name, size, seed)
 
 
 def truncated_case(folder, name="truncated"):
-    """A real ring GDS cut off in the middle."""
     good, _ = ring_case(folder, name=f"{name}_whole")
-    data = good.read_bytes()
-    path = Path(folder) / f"{name}.gds"
-    path.write_bytes(data[: len(data) // 2])
-    return path
+    return gds_writer.truncated(good, folder, name)
 
 
 def ring_and_tap_case(folder, tap_first, name="ring_and_tap"):
