@@ -1,5 +1,7 @@
 """Logical lines of a SPICE netlist."""
 
+import re
+
 
 class Continuation(ValueError):
     """A '+' line with no line before it to continue."""
@@ -24,3 +26,16 @@ def logical_lines(text):
             continue
         lines.append((index, line))
     return lines
+
+
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?[a-z]*", re.IGNORECASE)
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def number(text):
+    """The value of a SPICE number such as 0.5p or 2meg; ValueError for anything else."""
+    match = NUMBER.fullmatch(str(text).strip())
+    if not match:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    value, scale = match.groups()
+    return float(value) * (SCALE[scale.lower()] if scale else 1.0)

@@ -100,3 +100,24 @@ parameters:
         format: ascii
         suffix: .data
         variables: [startup_ns, off_na]
+    conditions:
+      first:
+        description: en_bias rises from full power-down
+        display: First wake
+        unit: ns
+        typical: 0
+      power_down:
+        description: en_bias falls
+        display: Power-down
+        unit: ns
+        typical: 400
+      second:
+        description: en_bias rises again after the shortest power-down
+        display: Second wake
+        unit: ns
+        typical: 500
+      window:
+        description: Time after each rising edge in which every line must settle
+        display: Window
+        unit: ns
+        typical: 400

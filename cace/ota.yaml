@@ -175,6 +175,14 @@ parameters:
         format: ascii
         suffix: .data
         variables: [cm_error_mv, cm_pm_deg, cm_ugf_mhz]
+    conditions:
+      drive_level:
+        description: Differential drive at each end of the sweep, which puts each output 0.2 V from vref
+        display: Drive
+        unit: V
+        minimum: -0.2
+        maximum: 0.2
+        typical: 0.2
 
   vref_sweep:
     display: Static CM error against vref
@@ -201,6 +209,266 @@ parameters:
         step: linear
         stepsize: 0.025
         typical: 0.6
+
+  wake:
+    display: Wake from either rail
+    description: From full power-down en_bias rises at 0 and en at 200 ns with the outputs held at 0 V; both enables fall at 320 ns and the outputs are held at vdd; en_bias rises at 420 ns and en at 620 ns
+    spec:
+      settle_low_ns:
+        display: Settling from 0 V into 1 mV of vref, first wake
+        unit: ns
+        maximum:
+          value: 20
+      settle_high_ns:
+        display: Settling from vdd into 1 mV of vref, second wake
+        unit: ns
+        maximum:
+          value: 20
+      error_20ns_low_mv:
+        display: CM error 20 ns after the edge, wake from 0 V
+        unit: mV
+      error_end_low_mv:
+        display: CM error at the end of the window, wake from 0 V
+        unit: mV
+      error_20ns_high_mv:
+        display: CM error 20 ns after the edge, wake from vdd
+        unit: mV
+      error_end_high_mv:
+        display: CM error at the end of the window, wake from vdd
+        unit: mV
+      dead_low_ns:
+        display: Dead time, wake from 0 V
+        unit: ns
+      dead_high_ns:
+        display: Dead time, wake from vdd
+        unit: ns
+      slew_up_ua:
+        display: Slewing current into cload per output, rising
+        unit: uA
+      slew_down_ua:
+        display: Slewing current into cload per output, falling
+        unit: uA
+      tau_low_ns:
+        display: Linear-phase time constant, wake from 0 V
+        unit: ns
+      tau_high_ns:
+        display: Linear-phase time constant, wake from vdd
+        unit: ns
+      move_nbias_pct:
+        display: Largest move of nbias in 5 ns after an edge
+        unit: '%'
+      move_pbias_pct:
+        display: Largest move of pbias in 5 ns after an edge
+        unit: '%'
+      move_ncas_pct:
+        display: Largest move of ncas in 5 ns after an edge
+        unit: '%'
+      move_pcas_pct:
+        display: Largest move of pcas in 5 ns after an edge
+        unit: '%'
+      move_pref_pct:
+        display: Largest move of pref in 5 ns after an edge
+        unit: '%'
+      line_move_low_pct:
+        display: Largest line move, wake from 0 V
+        unit: '%'
+      line_move_high_pct:
+        display: Largest line move, wake from vdd
+        unit: '%'
+      line_move_pct:
+        display: Largest line move, both wakes
+        unit: '%'
+        maximum:
+          value: 1
+      line_restore_pct:
+        display: Largest difference of a line before the second en edge from its value before the first
+        unit: '%'
+      boost_end_low_mv:
+        display: Boost node's distance at the window's end from its value before the edge, wake from 0 V
+        unit: mV
+      boost_end_high_mv:
+        display: Boost node's distance at the window's end from its value before the edge, wake from vdd
+        unit: mV
+      boost_recovery_low_ns:
+        display: Boost node recovery, wake from 0 V
+        unit: ns
+      boost_recovery_high_ns:
+        display: Boost node recovery, wake from vdd
+        unit: ns
+      boost_recovery_ns:
+        display: Boost node recovery, both wakes
+        unit: ns
+        maximum:
+          value: 5
+    tool:
+      ngspice:
+        template: wake.sch
+        format: ascii
+        suffix: .data
+        variables: [settle_low_ns, settle_high_ns, error_20ns_low_mv, error_end_low_mv, error_20ns_high_mv, error_end_high_mv, dead_low_ns, dead_high_ns, slew_up_ua, slew_down_ua, tau_low_ns, tau_high_ns, move_nbias_pct, move_pbias_pct, move_ncas_pct, move_pcas_pct, move_pref_pct, line_move_low_pct, line_move_high_pct, line_move_pct, line_restore_pct, boost_end_low_mv, boost_end_high_mv, boost_recovery_low_ns, boost_recovery_high_ns, boost_recovery_ns]
+    conditions:
+      en_bias_first:
+        description: en_bias rises from full power-down
+        display: en_bias, first wake
+        unit: ns
+        typical: 0
+      en_first:
+        description: en rises and the first preset opens
+        display: en, first wake
+        unit: ns
+        typical: 200
+      power_down:
+        description: Both enables fall and the second preset closes
+        display: Power-down
+        unit: ns
+        typical: 320
+      en_bias_second:
+        description: en_bias rises after the shortest power-down
+        display: en_bias, second wake
+        unit: ns
+        typical: 420
+      en_second:
+        description: en rises and the second preset opens
+        display: en, second wake
+        unit: ns
+        typical: 620
+      window:
+        description: Time after each en edge in which the CM must settle
+        display: Window
+        unit: ns
+        typical: 60
+      first_preset:
+        description: Rail of the first preset, 0 for vss and 1 for vdd
+        display: First preset
+        typical: 0
+
+  wake_reversed:
+    display: Wake from either rail, presets reversed
+    description: As wake, with the outputs held at vdd until the first en edge and at 0 V until the second
+    spec:
+      settle_high_ns:
+        display: Settling from vdd into 1 mV of vref, first wake
+        unit: ns
+        maximum:
+          value: 20
+      settle_low_ns:
+        display: Settling from 0 V into 1 mV of vref, second wake
+        unit: ns
+        maximum:
+          value: 20
+      error_20ns_low_mv:
+        display: CM error 20 ns after the edge, wake from 0 V
+        unit: mV
+      error_end_low_mv:
+        display: CM error at the end of the window, wake from 0 V
+        unit: mV
+      error_20ns_high_mv:
+        display: CM error 20 ns after the edge, wake from vdd
+        unit: mV
+      error_end_high_mv:
+        display: CM error at the end of the window, wake from vdd
+        unit: mV
+      dead_low_ns:
+        display: Dead time, wake from 0 V
+        unit: ns
+      dead_high_ns:
+        display: Dead time, wake from vdd
+        unit: ns
+      slew_up_ua:
+        display: Slewing current into cload per output, rising
+        unit: uA
+      slew_down_ua:
+        display: Slewing current into cload per output, falling
+        unit: uA
+      tau_low_ns:
+        display: Linear-phase time constant, wake from 0 V
+        unit: ns
+      tau_high_ns:
+        display: Linear-phase time constant, wake from vdd
+        unit: ns
+      move_nbias_pct:
+        display: Largest move of nbias in 5 ns after an edge
+        unit: '%'
+      move_pbias_pct:
+        display: Largest move of pbias in 5 ns after an edge
+        unit: '%'
+      move_ncas_pct:
+        display: Largest move of ncas in 5 ns after an edge
+        unit: '%'
+      move_pcas_pct:
+        display: Largest move of pcas in 5 ns after an edge
+        unit: '%'
+      move_pref_pct:
+        display: Largest move of pref in 5 ns after an edge
+        unit: '%'
+      line_move_low_pct:
+        display: Largest line move, wake from 0 V
+        unit: '%'
+      line_move_high_pct:
+        display: Largest line move, wake from vdd
+        unit: '%'
+      line_move_pct:
+        display: Largest line move, both wakes
+        unit: '%'
+      line_restore_pct:
+        display: Largest difference of a line before the second en edge from its value before the first
+        unit: '%'
+      boost_end_low_mv:
+        display: Boost node's distance at the window's end from its value before the edge, wake from 0 V
+        unit: mV
+      boost_end_high_mv:
+        display: Boost node's distance at the window's end from its value before the edge, wake from vdd
+        unit: mV
+      boost_recovery_low_ns:
+        display: Boost node recovery, wake from 0 V
+        unit: ns
+      boost_recovery_high_ns:
+        display: Boost node recovery, wake from vdd
+        unit: ns
+      boost_recovery_ns:
+        display: Boost node recovery, both wakes
+        unit: ns
+    tool:
+      ngspice:
+        template: wake.sch
+        format: ascii
+        suffix: .data
+        variables: [settle_high_ns, settle_low_ns, error_20ns_low_mv, error_end_low_mv, error_20ns_high_mv, error_end_high_mv, dead_low_ns, dead_high_ns, slew_up_ua, slew_down_ua, tau_low_ns, tau_high_ns, move_nbias_pct, move_pbias_pct, move_ncas_pct, move_pcas_pct, move_pref_pct, line_move_low_pct, line_move_high_pct, line_move_pct, line_restore_pct, boost_end_low_mv, boost_end_high_mv, boost_recovery_low_ns, boost_recovery_high_ns, boost_recovery_ns]
+    conditions:
+      en_bias_first:
+        description: en_bias rises from full power-down
+        display: en_bias, first wake
+        unit: ns
+        typical: 0
+      en_first:
+        description: en rises and the first preset opens
+        display: en, first wake
+        unit: ns
+        typical: 200
+      power_down:
+        description: Both enables fall and the second preset closes
+        display: Power-down
+        unit: ns
+        typical: 320
+      en_bias_second:
+        description: en_bias rises after the shortest power-down
+        display: en_bias, second wake
+        unit: ns
+        typical: 420
+      en_second:
+        description: en rises and the second preset opens
+        display: en, second wake
+        unit: ns
+        typical: 620
+      window:
+        description: Time after each en edge in which the CM must settle
+        display: Window
+        unit: ns
+        typical: 60
+      first_preset:
+        description: Rail of the first preset, 0 for vss and 1 for vdd
+        display: First preset
+        typical: 1
 
   supply:
     display: Supply current

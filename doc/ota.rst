@@ -1127,3 +1127,168 @@ at sf_cold_low and 6.72 mV at ss_hot_low, where the n sensing device at the
 low output runs out of gate voltage (review case T3). The bias cell starts
 in 73.4 to 94.2 ns at the seven corners with the third sizing's gates on
 its lines.
+
+Wake bench
+----------
+
+The wake bench (xschem/tb/wake.sch) runs the readout's duty cycle on ``ota``
+in the harness of the loop benches. It drives both enables and the output
+presets from its own sources, and the harness's own enables sit on idle
+nets. One 681 ns transient holds both wakes:
+
+==========  ===========  ==========  ================================
+time (ns)   ``en_bias``  ``en``      outputs
+==========  ===========  ==========  ================================
+0           rises        low         held at 0 V
+200         high         rises       released at the edge
+320         falls        falls       held at vdd
+420         rises        low         held at vdd
+620         high         rises       released at the edge
+681         high         high        end of the run
+==========  ===========  ==========  ================================
+
+The presets are two ideal switches from each output to a preset source,
+closed while ``en`` is low. Their control is vdd minus ``en``, so they open
+at the ``en`` edge itself (10 Ohm on, 0.5 V threshold). The first wake
+therefore starts from full power-down with the bias cell woken 200 ns
+before, and the second follows the shortest power-down of 100 ns, as the
+two settle rows ask. ``wake_reversed`` is the same schematic with the
+condition ``first_preset`` at 1, so that vdd is the first preset and 0 V the
+second. It runs at tt as two rows of our own, so that each preset is also
+seen after a long power-down.
+
+Reading the waveform
+~~~~~~~~~~~~~~~~~~~~
+
+The runner (bostart/sim/wake.py) first reads the stimulus back from the
+data file. Every 50 % crossing of ``en`` and ``en_bias`` (against vdd/2)
+must be one of the datasheet's edges, in the same order and direction and
+within 0.5 ns of its time. Both outputs must be within 10 mV of their preset
+at each ``en`` edge, and the run must reach 60 ns past the second edge as
+measured. A run that misses any of these gives no figure at all. Under
+signoff it exits 0, so that signoff sees its rows fail rather than a crashed
+command, and on its own it exits 1. ``bias_start`` reads its ``en_bias``
+edges back the same way, and ``swing`` prints its drive and the output swing
+of each end before its AC runs, which must be the datasheet's 0.2 V and at
+least 195 mV per output. The planted faults ``bias_start_edge`` (the second
+``en_bias`` edge at 550 ns) and ``swing_drive`` (the high end driven with
+0.02 V) are caught this way.
+
+The settle time is counted from the measured ``en`` edge to the last instant
+at which the output common mode is more than 1 mV from vref, within a
+window of 60 ns. The band is around vref, not around the waveform's final
+value, so a static error of 1.5 mV never settles. A waveform still outside
+the band at the end of its window gives no settle figure, so the row fails,
+and the runner says so on its error output. Every run prints the figures
+below, named by the preset of each wake.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Figure
+     - Meaning
+   * - ``settle_low_ns``, ``settle_high_ns``
+     - settle time of the wake from 0 V and from vdd (the two binding rows)
+   * - ``error_20ns_*_mv``, ``error_end_*_mv``
+     - signed CM error 20 ns after the edge and at the end of the window
+   * - ``dead_*_ns``
+     - time until the CM error first falls below 90 % of its value at the
+       edge
+   * - ``slew_up_ua``, ``slew_down_ua``
+     - current into cload per output over 20 to 80 % of its travel from the
+       rail to vref, the lesser output (the cell's own output capacitance is
+       left out)
+   * - ``tau_*_ns``
+     - linear-phase time constant: the time from the last instant outside
+       100 mV to the last instant outside 10 mV, over ln 10
+   * - ``move_LINE_pct``, ``line_move_*_pct``, ``line_move_pct``
+     - largest move of nbias, pbias, ncas, pcas and pref in the 5 ns after
+       an ``en`` edge, against the line 1 ns before the edge, in percent of
+       its gate drive (to vss for an NMOS line, from vdd for a PMOS line);
+       per line, per wake and overall (our row ``wake_line_move``, 1 %)
+   * - ``line_restore_pct``
+     - largest difference of a line 1 ns before the second edge from its
+       value before the first, in percent of its drive
+   * - ``boost_recovery_*_ns``, ``boost_recovery_ns``
+     - from the instant the output CM has moved 50 mV from its preset until
+       both boost nodes stay within 10 mV of their values 1 ns before the
+       edge (our row ``wake_boost_recovery``, 5 ns); no figure where a node
+       is still outside at the end of the window
+   * - ``boost_end_*_mv``
+     - the boost node furthest from its value before the edge at the end of
+       the window, so that a node that never recovers still leaves a number
+
+Checks of the measurement
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench itself is checked on a one-pole stand-in of ``ota``
+(tests/cases/bench/standin_onepole.spice). Each output has a
+transconductor from the CM error into the bench's 0.5 pF, 0.25 mS rising and
+1/6 mS falling, so the error decays with tau of 2 and 3 ns. From either rail
+at tt the error starts at 600 mV, and tau ln(600 mV / 1 mV) gives 12.79 and
+19.19 ns. The bench gives 12.79 and 19.19 ns, the time constants 2.00 and
+3.00 ns, and a falling slewing current of 43.30 uA against 0.5 pF x 0.36 V /
+(3 ns x ln 4) = 43.28 uA (tests/test_wake.py). Because the two directions
+have different time constants, a swapped edge misses by 50 %, and a factor
+of two in tau misses as well. The same stand-in settling to 1.5 mV off vref
+gives no settle figure. The readings themselves are tested on waveforms
+written in the test, with edges 0.4 and 0.6 ns off, presets 9 and 11 mV off,
+line moves of 0.99 and 1.01 %, and the worse line, wake and boost node
+picked in both orders.
+
+The study's own wake (``make study``) runs ``ota_core`` alone and
+differs from the bench in three ways: its lines come from diodes fed by
+ideal 3 uA sources instead of the bias cell, its differential feedback is
+broken at transient time scales by 1 TH inductors, and each of its wakes
+starts from an operating point with ``en`` low instead of following the
+earlier wake and 100 ns of power-down. 20 ns after the edge at tt it gives
+-31.4 mV from vdd and -545.6 mV from 0 V. The bench gives -10.4 mV and
+-374.4 mV, so the two are 21 mV apart from vdd and 171 mV apart from 0 V.
+A scratch copy of the bench's tt deck with ideal sources forced onto the
+five lines, at their running values, gave -3.5 mV from vdd and +214.6 mV
+(an overshoot) from 0 V. The kick of the real lines at the edge therefore
+accounts for about 7 mV from vdd, and the three differences of the study's
+deck for the rest, which we have not separated. From 0 V the study's sinks hold the outputs
+down for 25.2 ns, against a dead time of 3.4 ns on the bench.
+
+The third sizing on the wake bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make signoff`` on the schematic in the working tree of the commit that
+brings the bench gives the figures below (0.5 pF per output, vicm and vref
+at 0.6 V). A dash is a figure that the run withholds, because the error is
+still outside the band at the end of its window.
+
+==============  ========  ========  =========  =========  ========  =======  =======  ========  ========
+corner          settle    settle    error at   error at   dead      slew     slew     line      boost at
+                from 0 V  from vdd  20 ns      20 ns      time      up       down     move      end,
+                (ns)      (ns)      from 0 V   from vdd   from 0 V  (uA)     (uA)     (%)       from 0 V
+                                    (mV)       (mV)       (ns)                                  (mV)
+==============  ========  ========  =========  =========  ========  =======  =======  ========  ========
+tt              -         40.2      -374.4     -10.4      3.4       10.5     39.1     37.3      529
+ss_cold_low     -         31.2      -490.9     -1.7       17.3      17.2     40.6     20.1      271
+ss_hot_low      -         41.9      -503.4     -50.7      17.3      14.5     26.5     30.4      369
+ff_cold_high    50.5      33.8      -186.4     +54.3      1.7       9.4      53.1     42.7      645
+ff_hot_high     -         -         -181.3     -129.7     1.4       8.1      38.5     46.4      712
+sf_cold_low     55.8      32.3      -436.5     -4.7       15.0      20.1     40.0     22.6      264
+fs_cold_low     -         23.5      -469.0     -8.5       15.8      15.6     36.7     31.7      389
+==============  ========  ========  =========  =========  ========  =======  =======  ========  ========
+
+At the end of the window from 0 V the error is -8.3 mV at tt, -8.4 at
+ss_cold_low, -32.5 at ss_hot_low, -19.8 at ff_hot_high and -17.6 at
+fs_cold_low, and from vdd -3.09 mV at ff_hot_high. No row of the wake is
+met. The line moves of 20 to 46 % of the gate drive are the kick of the
+source-leg switches (review cases U1 and X3), pbias the most at six corners.
+The outputs rise from 0 V on only 8 to 20 uA, and the boost nodes end the
+window 264 to 712 mV from their values before the edge, because they are not
+parked while ``en`` is low. The lines before the second edge lie within
+0.072 % of their values before the first at every corner, so the bias cell
+restarts fully after 100 ns of power-down.
+
+Under mismatch (40 samples at tt) one sample settles from 0 V (59.2 ns) and
+two from vdd (34.4 and 46.3 ns). The CM error at the end of the window has
+a sigma of 15.0 mV from 0 V and 14.3 mV from vdd, which is the CMFB offset
+of review case W1. With the presets reversed at tt the first wake from vdd
+ends at +3.00 mV after a dead time of 8.7 ns, against 0.4 ns on the second
+wake from vdd, and the second wake from 0 V ends at -4.84 mV.

@@ -95,3 +95,27 @@ def test_garbled_data_file_fails(tmp_path, text, names, says):
 def test_missing_data_file_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="cannot read"):
         measure.read_columns(tmp_path / "none.data", ["a"])
+
+
+# crossings and a fixed band
+
+def test_crossings_interpolate_both_directions_against_a_waveform_level():
+    times = np.array([0.0, 1.0, 2.0, 3.0])
+    values = np.array([0.0, 1.0, 1.0, 0.0])
+    level = np.full(4, 0.25)
+    assert measure.crossings(times, values, level) == [(0.25, 1), (2.75, -1)]
+
+
+def test_last_outside_is_none_while_still_outside_and_refuses_a_bad_band():
+    times = np.linspace(0, 10, 101)
+    assert measure.last_outside(times, np.full_like(times, 0.002), 0.0, 10.0, 0.001) is None
+    assert measure.last_outside(times, np.full_like(times, 0.0005), 0.0, 10.0, 0.001) == 0.0
+    with pytest.raises(measure.MeasureError, match="not positive"):
+        measure.last_outside(times, times, 0.0, 10.0, 0.0)
+    with pytest.raises(measure.MeasureError, match="outside the run"):
+        measure.last_outside(times, times, 0.0, 11.0, 0.001)
+
+
+def test_value_at_outside_the_run_fails():
+    with pytest.raises(measure.MeasureError, match="outside the run"):
+        measure.value_at(np.array([0.0, 1e-9]), np.array([0.0, 1.0]), 2e-9)

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bostart.sim import runner
+from bostart.sim import measure, runner
 from bostart.sizing import spice
 
 CASES = Path(__file__).parent / "cases" / "bench"
@@ -67,6 +67,116 @@ def test_swing_short_of_its_target_fails():
         runner.judge({"reached_mv": 194.9, "cm_error_mv": 1.0}, ["cm_error_mv"], "case")
 
 
+SWING = {"reached_mv": 199.0, "high_reached_mv": 199.0, "low_reached_mv": 199.0, "high_drive_v": 0.2,
+         "low_drive_v": -0.2, "cm_error_mv": 1.0}
+
+
+def test_swing_drive_of_the_datasheet_passes():
+    assert runner.judge(SWING, ["cm_error_mv"], "case", conditions={"drive_level": 0.2})["cm_error_mv"] == 1.0
+
+
+@pytest.mark.parametrize("name, value, says", [
+    ("high_drive_v", 0.02, "high_drive_v = 0.0200 V, not the datasheet's 0.2 V"),
+    ("low_drive_v", -0.1985, "low_drive_v = -0.1985 V, not the datasheet's -0.2 V"),
+    ("high_drive_v", -0.2, "not the datasheet's 0.2 V"),
+    ("high_reached_mv", 194.9, "high_reached_mv = 194.9, short of 195"),
+    ("low_reached_mv", 20.0, "low_reached_mv = 20.0, short of 195"),
+])
+def test_swing_end_off_its_drive_fails(name, value, says):
+    with pytest.raises(runner.StimulusError, match=says):
+        runner.judge(dict(SWING, **{name: value}), ["cm_error_mv"], "case", conditions={"drive_level": 0.2})
+
+
+def test_swing_that_does_not_print_its_drive_fails():
+    printed = {name: value for name, value in SWING.items() if name != "low_drive_v"}
+    with pytest.raises(runner.BenchError, match="printed no low_drive_v"):
+        runner.judge(printed, ["cm_error_mv"], "case", conditions={"drive_level": 0.2})
+
+
+def test_figure_absent_with_a_reason_is_passed_over_and_others_still_fail():
+    printed = {"settle_high_ns": 12.0}
+    assert runner.judge(printed, ["settle_low_ns", "settle_high_ns"], "case",
+                        absent={"settle_low_ns": "outside the band"}) == {"settle_high_ns": 12.0}
+    with pytest.raises(runner.BenchError, match="printed no settle_high_ns"):
+        runner.judge({}, ["settle_low_ns", "settle_high_ns"], "case", absent={"settle_low_ns": "outside"})
+
+
+# bias_start's enable read back from its waveform
+
+START = {"first": 0, "power_down": 400, "second": 500, "window": 400}
+
+
+def write_start(folder, second=500e-9, stop=900e-9):
+    times = np.linspace(0, stop, int(round(stop / 0.2e-9)) + 1)
+    enable = np.zeros_like(times)
+    for edge, sign in ((0.0, 1), (400e-9, -1), (second, 1)):
+        enable += sign * 1.2 * np.clip((times - edge) / 0.1e-9, 0, 1)
+    # every line an exponential of 20 ns from each rising edge
+    line = np.zeros_like(times)
+    for edge in (0.0, second):
+        on = (times >= edge) & ((times <= 400.1e-9) if edge == 0 else True)
+        line[on] = 1 - np.exp(-(times[on] - edge) / 20e-9)
+    columns = [enable, np.full_like(times, 1.2)] + [line * scale for scale in (3e-6, 3e-6, 0.6, 0.5, 0.9)]
+    data = []
+    for values in columns:
+        data += [times, values]
+    np.savetxt(Path(folder) / "lines.data", np.column_stack(data))
+
+
+def test_startup_of_exponential_lines_is_tau_log_100(tmp_path):
+    write_start(tmp_path)
+    found, absent = runner.startup(tmp_path, START)
+    assert found["startup_ns"] == pytest.approx(20 * math.log(100), rel=0.01)
+    assert not absent
+
+
+@pytest.mark.parametrize("second, passes", [(500.4e-9, True), (500.6e-9, False), (550e-9, False)])
+def test_startup_edge_off_its_datasheet_time(tmp_path, second, passes):
+    write_start(tmp_path, second=second)
+    if passes:
+        runner.startup(tmp_path, START)
+    else:
+        with pytest.raises(measure.StimulusError, match="more than 0.5 ns from the datasheet's 500 ns"):
+            runner.startup(tmp_path, START)
+
+
+def test_startup_run_that_stops_early_or_lacks_a_time_fails(tmp_path):
+    write_start(tmp_path, stop=890e-9)
+    with pytest.raises(measure.StimulusError, match="stops at 890.00 ns"):
+        runner.startup(tmp_path, START)
+    with pytest.raises(measure.MeasureError, match="no window"):
+        runner.startup(tmp_path, {key: value for key, value in START.items() if key != "window"})
+
+
+def signoff_environment(monkeypatch, tmp_path):
+    for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
+        monkeypatch.setenv(key, str(tmp_path / key.lower()))
+
+
+def test_wrong_stimulus_under_signoff_prints_no_figure_and_exits_0(monkeypatch, tmp_path, capsys):
+    """signoff takes a command that exits non-zero for a crash, so a run whose stimulus is off must
+    leave its rows without a value instead; on its own the runner exits 1."""
+    def off(*args):
+        raise runner.StimulusError("en_bias goes up at 550.050 ns")
+
+    monkeypatch.setattr(runner, "run", off)
+    signoff_environment(monkeypatch, tmp_path)
+    assert runner.main(["bias_start", "--datasheet", str(runner.ROOT / "cace" / "bias.yaml")]) == 0
+    printed = capsys.readouterr()
+    assert printed.out == "" and "550.050 ns; no figure is printed" in printed.err
+    assert runner.main(["bias_start", "--corner", "tt", "--folder", str(tmp_path / "own"),
+                        "--datasheet", str(runner.ROOT / "cace" / "bias.yaml")]) == 1
+
+
+def test_broken_run_under_signoff_still_exits_1(monkeypatch, tmp_path):
+    def broken(*args):
+        raise runner.BenchError("ngspice exited 1")
+
+    monkeypatch.setattr(runner, "run", broken)
+    signoff_environment(monkeypatch, tmp_path)
+    assert runner.main(["dm_loop"]) == 1
+
+
 def test_missing_and_unreadable_figures_fail():
     with pytest.raises(runner.BenchError, match="printed no pm_deg"):
         runner.judge({"dc_gain_db": 60.0, "ugf_mhz": 100.0}, LOOP_FIGURES, "case")
@@ -89,7 +199,7 @@ def test_parse_reads_ngspice_lines():
 
 def test_datasheet_names_the_benches_of_the_ota():
     benches = runner.load_datasheet()
-    assert set(benches) == {"dm_loop", "cm_loop", "swing", "vref_sweep", "supply"}
+    assert set(benches) == {"dm_loop", "cm_loop", "swing", "vref_sweep", "wake", "wake_reversed", "supply"}
     assert {entry["cell"] for entry in benches.values()} == {"ota"}
     for entry in benches.values():
         assert (TB / entry["template"]).is_file()

@@ -7,6 +7,10 @@ class MeasureError(ValueError):
     pass
 
 
+class StimulusError(MeasureError):
+    """The run's stimulus, read back from its data, is not the one the datasheet gives."""
+
+
 def read_columns(path, names):
     """A wrdata file of vectors names: one time column, then one value column per vector."""
     try:
@@ -65,3 +69,94 @@ def worst_settle(times, columns, edge, end, band, hold, floors=None):
              for name, values in columns.items()}
     name = max(found, key=found.get)
     return name, found[name]
+
+
+# stimulus read back from a waveform
+
+def value_at(times, values, when):
+    """The waveform at one instant, interpolated between samples."""
+    if not times[0] <= when <= times[-1]:
+        raise MeasureError(f"{when * 1e9:.3f} ns is outside the run ({times[0] * 1e9:g} to {times[-1] * 1e9:g} ns)")
+    return float(np.interp(when, times, values))
+
+
+def crossings(times, values, level):
+    """(time, +1 rising or -1 falling) of every crossing of level, which may be a waveform too."""
+    offset = np.asarray(values - level, dtype=float)
+    above = offset > 0
+    found = []
+    for index in np.nonzero(above[1:] != above[:-1])[0]:
+        t0, t1 = times[index], times[index + 1]
+        d0, d1 = offset[index], offset[index + 1]
+        found.append((float(t0 + (t1 - t0) * d0 / (d0 - d1)), 1 if d1 > d0 else -1))
+    return found
+
+
+def check_edges(times, values, level, expected, tolerance, name):
+    """The crossings of level, each within tolerance of its expected (time, direction); returns the times."""
+    found = crossings(times, values, level)
+    shown = ", ".join(f"{'up' if sense > 0 else 'down'} at {time * 1e9:.2f} ns" for time, sense in found) or "none"
+    if [sense for _, sense in found] != [sense for _, sense in expected]:
+        raise StimulusError(f"{name} has the edges {shown}, not the datasheet's "
+                           + ", ".join(f"{'up' if sense > 0 else 'down'} at {time * 1e9:g} ns"
+                                       for time, sense in expected))
+    for (time, sense), (wanted, _) in zip(found, expected):
+        if abs(time - wanted) > tolerance:
+            raise StimulusError(f"{name} goes {'up' if sense > 0 else 'down'} at {time * 1e9:.3f} ns, "
+                               f"more than {tolerance * 1e9:g} ns from the datasheet's {wanted * 1e9:g} ns")
+    return [time for time, _ in found]
+
+
+# settling into a fixed band
+
+def window(times, values, start, end):
+    """Samples inside [start, end], with both ends interpolated in."""
+    if not times[0] <= start < end <= times[-1]:
+        raise MeasureError(f"window {start * 1e9:g} to {end * 1e9:g} ns is outside the run "
+                           f"({times[0] * 1e9:g} to {times[-1] * 1e9:g} ns)")
+    inside = (times > start) & (times < end)
+    return (np.concatenate([[start], times[inside], [end]]),
+            np.concatenate([[np.interp(start, times, values)], values[inside], [np.interp(end, times, values)]]))
+
+
+def last_outside(times, values, start, end, band):
+    """Time from start to the last instant in [start, end] at which |values| exceeds band.
+
+    None when |values| is still past band at end: the waveform has not settled in the window.
+    """
+    if band <= 0:
+        raise MeasureError(f"band {band:g} is not positive")
+    times, values = window(times, values, start, end)
+    outside = np.abs(values) > band
+    if outside[-1]:
+        return None
+    if not np.any(outside):
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    t0, t1 = times[last], times[last + 1]
+    v0, v1 = abs(values[last]), abs(values[last + 1])
+    return float(t0 + (t1 - t0) * (v0 - band) / (v0 - v1) - start)
+
+
+def first_inside(times, values, start, end, band):
+    """Time from start to the first instant in [start, end] at which |values| falls to band; None if never."""
+    return first_at(times, values, start, end, band, inside=True)
+
+
+def first_outside(times, values, start, end, band):
+    """Time from start to the first instant in [start, end] at which |values| reaches band; None if never."""
+    return first_at(times, values, start, end, band, inside=False)
+
+
+def first_at(times, values, start, end, band, inside):
+    times, values = window(times, values, start, end)
+    magnitude = np.abs(values)
+    hits = np.nonzero(magnitude <= band if inside else magnitude >= band)[0]
+    if not hits.size:
+        return None
+    first = hits[0]
+    if first == 0:
+        return 0.0
+    t0, t1 = times[first - 1], times[first]
+    v0, v1 = magnitude[first - 1], magnitude[first]
+    return float(t0 + (t1 - t0) * (band - v0) / (v1 - v0) - start)

@@ -12,7 +12,7 @@ from pathlib import Path
 import yaml
 
 from bostart import spicetext
-from bostart.sim import measure, probe
+from bostart.sim import measure, probe, wake
 from bostart.sizing import corners, spice
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -30,11 +30,18 @@ CONDITIONS = ("vdd", "cload", "vicm", "vref")
 # a loop whose phase at 1 Hz is further than this from 0 deg is not negative feedback
 DC_PHASE_LIMIT = 45.0
 # least values of what a bench printed to show that it ran where it should (mV per output)
-REACHED = {"reached_mv": 195.0}
+REACHED = {"reached_mv": 195.0, "high_reached_mv": 195.0, "low_reached_mv": 195.0}
+# drive levels that a bench printed at each end of a sweep, as a sign of the datasheet's drive_level
+DRIVES = {"high_drive_v": 1.0, "low_drive_v": -1.0}
+DRIVE_TOLERANCE = 1e-3
 
 
 class BenchError(RuntimeError):
     pass
+
+
+class StimulusError(BenchError):
+    """The run went through, but its stimulus is not the datasheet's, so none of its figures stands."""
 
 
 # datasheet
@@ -63,10 +70,11 @@ def load_datasheet(path=DATASHEET):
         if not figures or not all(isinstance(figure, str) for figure in figures):
             raise BenchError(f"{path}: parameter {name} names no variables")
         conditions = dict(defaults)
-        for condition, entry in (parameter.get("conditions") or {}).items():
+        own = parameter.get("conditions") or {}
+        for condition, entry in own.items():
             conditions[condition] = entry.get("typical", conditions.get(condition))
         benches[name] = {"template": tool["template"], "figures": list(figures), "conditions": conditions,
-                         "cell": cell}
+                         "own": [condition for condition in own if condition not in CONDITIONS], "cell": cell}
     if not benches:
         raise BenchError(f"{path}: no parameter runs ngspice")
     return benches
@@ -177,21 +185,32 @@ def own_header(corner_name, conditions):
 PARAM = re.compile(r"^\s*\.param\s+(\w+)\s*=", re.IGNORECASE | re.MULTILINE)
 
 
-def missing_conditions(header_text, conditions):
+def missing_conditions(header_text, conditions, own=()):
     """.param lines for the datasheet's conditions that the header leaves out.
 
     signoff's header carries only the conditions that a row names, so a bench whose rows name
     none (bias_start) or some (supply) still needs the rest, at the datasheet's typical values.
+    A bench's own conditions (own) follow the common ones.
     """
     given = {name.lower() for name in PARAM.findall(header_text)}
     lines = []
-    for name in CONDITIONS:
+    for name in (*CONDITIONS, *own):
         if name in given:
             continue
         if conditions.get(name) is None:
             raise BenchError(f"no value for {name} in the header or the datasheet")
         lines.append(f".param {name}={conditions[name]}")
     return "\n".join(lines) + "\n"
+
+
+def header_conditions(header_text):
+    """The .param values of a header, as the text that follows each name."""
+    found = {}
+    for line in header_text.splitlines():
+        match = re.match(r"^\s*\.param\s+(\w+)\s*=\s*(\S+)\s*$", line, re.IGNORECASE)
+        if match:
+            found[match.group(1).lower()] = match.group(2)
+    return found
 
 
 def deck(name, bench_text, header, cells, cell=DUT, defaults=None):
@@ -208,16 +227,31 @@ def deck(name, bench_text, header, cells, cell=DUT, defaults=None):
 
 # figures
 
-def judge(printed, figures, where):
-    """The figures a bench printed, after the checks that make them mean something."""
+def judge(printed, figures, where, absent=None, conditions=None):
+    """The figures a bench printed, after the checks that make them mean something.
+
+    absent names the figures that a reading found to have no value, each with its reason; any
+    other figure that is missing fails the run.
+    """
+    absent = absent or {}
     for name, value in printed.items():
         if name.endswith("dc_phase_deg") and not abs(value) < DC_PHASE_LIMIT:
             raise BenchError(f"{where}: the loop is not negative feedback at DC ({name} = {value:.1f} deg)")
         if name in REACHED and not value >= REACHED[name]:
-            raise BenchError(f"{where}: {name} = {value:.1f}, short of {REACHED[name]:g}")
+            raise StimulusError(f"{where}: {name} = {value:.1f}, short of {REACHED[name]:g}")
+    level = (conditions or {}).get("drive_level")
+    if level is not None:
+        for name, sign in DRIVES.items():
+            if name not in printed:
+                raise StimulusError(f"{where}: the bench printed no {name} to show its drive level")
+            if abs(printed[name] - sign * float(level)) > DRIVE_TOLERANCE:
+                raise StimulusError(f"{where}: {name} = {printed[name]:.4f} V, not the datasheet's "
+                                 f"{sign * float(level):g} V")
     found = {}
     for figure in figures:
         if figure not in printed:
+            if figure in absent:
+                continue
             raise BenchError(f"{where}: the bench printed no {figure}")
         value = printed[figure]
         if not math.isfinite(value):
@@ -244,7 +278,10 @@ def parse(output, where):
 
 
 def run(name, folder, header, cells, datasheet=DATASHEET):
-    """Netlist, run and judge one bench with the corner that its header sets; returns its figures."""
+    """Netlist, run and judge one bench with the corner that its header sets.
+
+    Returns its figures and, for each figure that a reading found to have no value, the reason.
+    """
     entry = bench_entry(name, datasheet)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -267,39 +304,69 @@ def run(name, folder, header, cells, datasheet=DATASHEET):
     elif not instances_of(bench_text, cell):
         raise BenchError(f"bench {name} instantiates neither {cell} nor {cell}_open")
     defaults = folder / "conditions.spice"
-    defaults.write_text(missing_conditions(Path(header).read_text(), entry["conditions"]))
+    defaults.write_text(missing_conditions(Path(header).read_text(), entry["conditions"], entry["own"]))
     text = deck(name, bench_text, Path(header).resolve(), cells.resolve(), cell, defaults.resolve())
     try:
         output = spice.run(text, folder, name=f"{name}.sp")
     except spice.SimulationError as error:
         raise BenchError(str(error)) from error
     printed = parse(output, folder)
+    absent = {}
     if name in POST:
+        conditions = dict(entry["conditions"], **header_conditions(Path(header).read_text()))
         try:
-            printed.update(POST[name](folder))
+            figures, absent = POST[name](folder, conditions)
+        except measure.StimulusError as error:
+            raise StimulusError(f"{folder}: {error}") from error
         except measure.MeasureError as error:
             raise BenchError(f"{folder}: {error}") from error
-    return judge(printed, entry["figures"], folder)
+        printed.update(figures)
+    return judge(printed, entry["figures"], folder, absent, entry["conditions"]), absent
 
 
-# the bias lines as the bias_start bench writes them, and its two wakes (edge, end of window) in s
+# the bias lines as the bias_start bench writes them, after its enable and supply
 START_LINES = ["nbias", "pbias", "ncas", "pcas", "pref"]
-START_WAKES = [(0.0, 400e-9), (500e-9, 900e-9)]
+START_COLUMNS = ["en_bias", "vddb", *START_LINES]
+START_TIMES = ("first", "power_down", "second", "window")
 START_BAND = 0.01
+STOP_SLACK = 1e-12
 START_HOLD = 50e-9
 # a line below a tenth of its 3 uA, or below 50 mV, has not started
 START_FLOORS = {"nbias": 0.3e-6, "pbias": 0.3e-6, "ncas": 0.05, "pcas": 0.05, "pref": 0.05}
 
 
-def startup(folder):
-    """The later of the two wakes' start-up times: every line within 1 % of its final value."""
-    times, columns = measure.read_columns(Path(folder) / "lines.data", START_LINES)
-    found = [measure.worst_settle(times, columns, edge, end, START_BAND, START_HOLD, START_FLOORS)[1]
-             for edge, end in START_WAKES]
-    return {"startup_ns": 1e9 * max(found)}
+def startup(folder, conditions):
+    """The later of the two wakes' start-up times: every line within 1 % of its final value.
+
+    The enable's edges are read back from the waveform and must lie within 0.5 ns of the datasheet's.
+    """
+    missing = [name for name in START_TIMES if conditions.get(name) is None]
+    if missing:
+        raise measure.MeasureError(f"the datasheet gives no {', '.join(missing)} for bias_start")
+    first, power_down, second, span = (float(conditions[name]) * 1e-9 for name in START_TIMES)
+    times, columns = measure.read_columns(Path(folder) / "lines.data", START_COLUMNS)
+    measure.check_edges(times, columns["en_bias"], columns["vddb"] / 2, [(first, 1), (power_down, -1), (second, 1)],
+                        wake.EDGE_TOLERANCE, "en_bias")
+    # the run's last sample may fall a rounding error short of the window's end
+    if times[-1] < second + span - STOP_SLACK:
+        raise measure.StimulusError(f"the transient stops at {times[-1] * 1e9:.2f} ns, before the second "
+                                    f"window ends at {(second + span) * 1e9:.2f} ns")
+    lines = {name: columns[name] for name in START_LINES}
+    found = [measure.worst_settle(times, lines, edge, min(edge + span, times[-1]), START_BAND, START_HOLD,
+                                  START_FLOORS)[1]
+             for edge in (first, second)]
+    return {"startup_ns": 1e9 * max(found)}, {}
 
 
-POST = {"bias_start": startup}
+def wake_figures(folder, conditions):
+    try:
+        cload = spicetext.number(conditions.get("cload"))
+    except ValueError as error:
+        raise measure.MeasureError(f"cload: {error}") from error
+    return wake.read(Path(folder) / "wake.data", conditions, cload)
+
+
+POST = {"bias_start": startup, "wake": wake_figures, "wake_reversed": wake_figures}
 
 
 def printed_lines(figures):
@@ -325,11 +392,16 @@ def datasheet(corner_name, folder=RUNS, path=DATASHEET, cells=CELLS):
         run_folder.mkdir(parents=True, exist_ok=True)
         header = run_folder / "header.spice"
         header.write_text(own_header(corner_name, entry["conditions"]))
-        figures = run(name, run_folder, header, cells, path)
-        for figure, value in figures.items():
+        figures, absent = run(name, run_folder, header, cells, path)
+        for figure in entry["figures"]:
             least, most = bounds.get((name, figure), (None, None))
             limit = " ".join(text for text in (least is not None and f"at least {least:g}",
                                                most is not None and f"at most {most:g}") if text)
+            if figure in absent:
+                bounded = least is not None or most is not None
+                rows.append((name, figure, "none", limit or "none", ("missed: " if bounded else "") + absent[figure]))
+                continue
+            value = figures[figure]
             missed = (least is not None and value < least) or (most is not None and value > most)
             rows.append((name, figure, f"{value:.4g}", limit or "none", "missed" if missed else ""))
     widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
@@ -365,18 +437,25 @@ def main(argv=None):
             header = folder / "header.spice"
             header.write_text(own_header(args.corner, conditions))
             cells = args.netlist or NETLISTS / f"{entry['cell']}.spice"
-            figures = run(args.bench, folder, header, cells, args.datasheet)
+            figures, absent = run(args.bench, folder, header, cells, args.datasheet)
         else:
             missing = [key for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
                        if not os.environ.get(key)]
             if missing:
                 raise BenchError(f"give --corner, or run under signoff ({', '.join(missing)} not set)")
-            figures = run(args.bench, os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
-                          os.environ["SIGNOFF_NETLIST"], args.datasheet)
+            figures, absent = run(args.bench, os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                                  os.environ["SIGNOFF_NETLIST"], args.datasheet)
+    except StimulusError as error:
+        # signoff counts a command that exits non-zero as a crash, not as a failed row, so under
+        # signoff a run with the wrong stimulus exits 0 and prints no figure, and its rows fail
+        print(f"runner: {error}; no figure is printed", file=sys.stderr)
+        return 1 if args.corner or args.bench == "all" else 0
     except (BenchError, ValueError) as error:
         print(f"runner: {error}", file=sys.stderr)
         return 1
     print("\n".join(printed_lines(figures)))
+    for figure, reason in absent.items():
+        print(f"runner: no {figure}: {reason}", file=sys.stderr)
     return 0
 
 

@@ -437,6 +437,8 @@ def pull_down(corner_names, folder, out=None, netlist=NETLIST):
 WAKE_CORNERS = ("tt", "ss_cold_low")
 WAKE_STOP = 200e-9
 WAKE_EDGE = 20e-9
+# the instant after the edge at which the wake bench prints its CM error too
+WAKE_LOOK = 20e-9
 BAND = 1e-3
 
 
@@ -456,6 +458,8 @@ def wake_deck(corner, netlist, voltages, preset, load=LOAD):
         ".control",
         f"tran 0.05n {WAKE_STOP:g} 0 0.05n",
         f"meas tran cmcn_edge find v(x1.cmcn) at={edge:g}",
+        f"let cm_error = (v(outp) + v(outn)) / 2 - {VREF:g}",
+        f"meas tran error_look find cm_error at={edge + WAKE_LOOK:g}",
         f"let error = abs((v(outp) + v(outn)) / 2 - {VREF:g})",
         "linearize error",
         "wrdata error.txt error",
@@ -479,10 +483,12 @@ def wake(corner_names, folder, out=None, netlist=NETLIST):
     found = []
     for (corner, name, (_, where)), output in zip(jobs, outputs):
         times, errors = read_error(Path(where) / "error.txt")
-        parked = spice.measures(output).get("cmcn_edge")
-        if parked is None:
-            raise spice.SimulationError(f"{where}: the wake run printed no cmcn_edge")
-        found.append({"corner": corner.name, "preset": name, "cmcn_edge": parked,
+        measured = spice.measures(output)
+        for key in ("cmcn_edge", "error_look"):
+            if key not in measured:
+                raise spice.SimulationError(f"{where}: the wake run printed no {key}")
+        parked = measured["cmcn_edge"]
+        found.append({"corner": corner.name, "preset": name, "cmcn_edge": parked, "error_look": measured["error_look"],
                       "dead": dead_time(times, errors), **settling(times, errors)})
     return found
 
@@ -1035,11 +1041,11 @@ def wake_table(found):
         return "never" if math.isinf(time) else f"{time * 1e9:.1f} ns"
 
     lines = [f"{'corner':13} {'preset':7} {'settle':>10} {'final error':>12} {'ripple':>10} {'to its final':>13} "
-             f"{'dead time':>10} {'cmcn at edge':>13}"]
+             f"{'dead time':>10} {'cmcn at edge':>13} {'error at 20 ns':>15}"]
     for row in found:
         lines.append(f"{row['corner']:13} {row['preset']:7} {shown(row['settle']):>10} {row['final'] * 1e3:9.1f} mV "
                      f"{row['ripple'] * 1e3:7.1f} mV {shown(row['settle_final']):>13} {shown(row['dead']):>10} "
-                     f"{row['cmcn_edge']:11.3f} V")
+                     f"{row['cmcn_edge']:11.3f} V {row['error_look'] * 1e3:12.1f} mV")
     return "\n".join(lines)
 
 

@@ -90,5 +90,5 @@ op
 let off_na = -1e9 * i(vddb)
 print off_na
 tran 0.2n 900n 0 1n
-wrdata lines.data i(vsn) i(vsp) v(ncas) v(pcas) v(pref)
+wrdata lines.data v(en_bias) v(vddb) i(vsn) i(vsp) v(ncas) v(pcas) v(pref)
 .endc"}

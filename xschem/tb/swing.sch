@@ -57,6 +57,9 @@ let reached_mv = (low_reached + high_reached - abs(low_reached - high_reached)) 
 print cm_error_mv reached_mv
 alter vdrive dc=0.2
 op
+let high_drive_v = v(drive)
+let high_reached_mv = 500 * abs(v(outp) - v(outn))
+print high_drive_v high_reached_mv
 alter vtianp acmag=1
 alter vtiann acmag=1
 alter itianp acmag=0
@@ -85,6 +88,9 @@ print high_dc_phase_deg high_ugf_mhz high_pm_deg
 set high = $curplot
 alter vdrive dc=-0.2
 op
+let low_drive_v = v(drive)
+let low_reached_mv = 500 * abs(v(outp) - v(outn))
+print low_drive_v low_reached_mv
 alter vtianp acmag=1
 alter vtiann acmag=1
 alter itianp acmag=0

@@ -2,7 +2,7 @@
 
 bostart draws SG13G2 1.2 V analog layout as code. It is a Python library that places the IHP kit's SG13_dev PCells with KLayout and straps them with its own wires, vias and guard rings. On it we are building a fully differential folded-cascode OTA with a rail-to-rail CMFB, and the bias cell that feeds it, for duty-cycled switched-capacitor readouts (doc/ota.rst).
 
-Today the library core and its layout primitives are in place, each proven through DRC, LVS and RC extraction on its own test cells. The sizing layer is in place too: gm/ID tables of both devices at every corner, and a study that checks the rail-to-rail CMFB paper's gain and swing expressions against ngspice (doc/sizing.rst). The OTA core has a third sizing by code (design/sizes.json) and a schematic generated from it. It meets the static common-mode error budget at every corner and still misses several other budgets, the wake among them (doc/ota.rst). The bias cell that feeds it is sized by code too (doc/bias.rst) and drawn from its devices, and it passes DRC, LVS and RC extraction. The cell `ota` joins the two in the schematic. Four loop benches (dm_loop, cm_loop, swing, vref_sweep) and the supply bench run on it at every corner, and bias_start starts the bias cell's layout twice from power-down, under signoff and on their own. `ota_core` and the whole block are not drawn yet.
+Today the library core and its layout primitives are in place, each proven through DRC, LVS and RC extraction on its own test cells. The sizing layer is in place too: gm/ID tables of both devices at every corner, and a study that checks the rail-to-rail CMFB paper's gain and swing expressions against ngspice (doc/sizing.rst). The OTA core has a third sizing by code (design/sizes.json) and a schematic generated from it. It meets the static common-mode error budget at every corner and still misses several other budgets, the wake among them (doc/ota.rst). The bias cell that feeds it is sized by code too (doc/bias.rst) and drawn from its devices, and it passes DRC, LVS and RC extraction. The cell `ota` joins the two in the schematic. Four loop benches (dm_loop, cm_loop, swing, vref_sweep), the wake bench and the supply bench run on it at every corner, and bias_start starts the bias cell's layout twice from power-down, under signoff and on their own. The wake bench shows that the third sizing does not yet settle in 20 ns (doc/ota.rst, Wake bench). `ota_core` and the whole block are not drawn yet.
 
 ## Running it
 
@@ -24,6 +24,8 @@ The datasheet is cace/ota.yaml, in CACE's format. It names every bench with its 
 | dm_loop | the differential loop, broken by a Tian probe in the balun's feedback path | dc_gain_db, ugf_mhz, pm_deg |
 | cm_loop | the CM loop, broken at the CMFB sensing gates inside the block, one Tian probe per output in common mode | gain_db, ugf_mhz, pm_deg |
 | swing | the outputs driven to vref plus and minus 0.2 V, CM error over the sweep, CM loop at both ends | cm_error_mv, cm_pm_deg, cm_ugf_mhz |
+| wake | from full power-down, en_bias rises at 0 and en at 200 ns with the outputs held at 0 V; both fall at 320 ns and the outputs are held at vdd; en_bias rises at 420 ns and en at 620 ns | settle_low_ns, settle_high_ns, the CM error 20 ns after each edge and at the end of its window, and the designers' figures (doc/ota.rst, Wake bench) |
+| wake_reversed | the wake bench with vdd as the first preset and 0 V as the second, at tt | as wake |
 | vref_sweep | the operating point at the vref of the run (signoff steps it from 0.35 to 0.85 V) | cm_error_mv |
 | supply | the current from vdd with both enables high, then with both low | idd_on_ua, idd_off_na |
 | bias_start | the bias cell alone (cace/bias.yaml), its lines loaded by ota_core: en_bias rises, falls for 100 ns and rises again | startup_ns, off_na |
@@ -35,7 +37,7 @@ python3 -m bostart.sim.runner cm_loop --corner ss_cold_low   # one bench, into b
 python3 -m bostart.sim.runner all --corner tt                # the datasheet table (make datasheet)
 ```
 
-For cm_loop and swing the runner moves the sensing gates of `ota` onto two new ports (bostart/sim/probe.py), on the schematic netlist and on an extracted one alike, where a gate net may be split into pieces. It fails a run whose output it cannot read, whose figure is missing, or whose loop is not negative feedback at DC. The cell `ota` (xschem/ota.sch) is `ota_core` with the bias cell on its lines.
+For cm_loop and swing the runner moves the sensing gates of `ota` onto two new ports (bostart/sim/probe.py), on the schematic netlist and on an extracted one alike, where a gate net may be split into pieces. It fails a run whose output it cannot read, whose figure is missing, or whose loop is not negative feedback at DC. It also reads each bench's stimulus back from its own data: the enable edges of wake and bias_start must lie within 0.5 ns of the datasheet's times and the wake's presets within 10 mV of their rails, and swing must show its drive and output swing at both ends. A wake that is still outside the 1 mV band at the end of its window prints no settle figure, so its row fails, and the runner says why on its error output. The cell `ota` (xschem/ota.sch) is `ota_core` with the bias cell on its lines.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. While parts are missing the last line is `SIGNOFF OPEN`, and every open item stands in signoff/pending, which CI prints.
 
