@@ -1292,3 +1292,10 @@ a sigma of 15.0 mV from 0 V and 14.3 mV from vdd, which is the CMFB offset
 of review case W1. With the presets reversed at tt the first wake from vdd
 ends at +3.00 mV after a dead time of 8.7 ns, against 0.4 ns on the second
 wake from vdd, and the second wake from 0 V ends at -4.84 mV.
+
+The bench adds eight runs at the corners and 40 under mismatch to every
+sign-off. A clean-clone ``.ci/run`` of commit c94e1f5 with an empty HOME,
+pinned to two cores of this machine, took 849 s in all, of which 487 s were
+the benches in signoff's spec check and 118 s the planted faults. A wake run
+takes about 11 s on the schematic.
+
