@@ -430,7 +430,9 @@ list as ``bostart:review:u1`` to ``u5``.
      - Size the boost amplifiers for a unity-gain frequency above the main
        amplifier's, and move the fold-node pole up.
      - ``dm_loop`` at every corner.
-     - Open.
+     - Closed. The PMOS cascodes are 10/0.25 um with 250 fF on each boost
+       node, and ``dm_loop`` gives 61.4 to 66.0 deg at the seven corners on
+       the schematic (doc/ota.rst, Differential phase margin).
    * - U4
      - With the outputs at vref plus and minus 0.2 V the output CM moves by
        7 to 74 mV (ss_cold_low +15.6 to +74.1 mV, with the sinks and
@@ -504,7 +506,9 @@ pending list as ``bostart:review:v1`` to ``v7``.
        the plan asks, and cut the fold node's capacitance.
      - ``dm_loop`` in ``make study`` and ``tests/test_ota.py``
        (``bostart:op:dm_pm`` rows).
-     - Open.
+     - Closed. The PMOS cascodes are 10/0.25 um with 250 fF on each boost
+       node, and ``dm_loop`` gives 61.4 to 66.0 deg at the seven corners on
+       the schematic (doc/ota.rst, Differential phase margin).
    * - V2
      - The wake misses 20 ns at every corner. Where the static error is
        small (fs_cold_low, 3.7 mV) it still takes 34 ns of dead time from
@@ -750,7 +754,10 @@ Each fault stays on the pending list as ``bostart:review:w1`` to ``w7``.
      - Compensate the differential path, and budget the 55 fF that each
        output now carries.
      - ``dm_loop`` (rows ``dm_pm`` and ``dm_ugf``), also with 0.64 pF.
-     - Open.
+     - Closed. ``dm_loop`` gives 61.4 to 66.0 deg and 200 to 335 MHz at the
+       seven corners, and the study's differential loop with 0.64 pF per
+       output 66 to 70 deg and 172 to 267 MHz (doc/ota.rst, Differential
+       phase margin).
    * - W7
      - Five of 147 vref sweep points found no operating point in the
        reviewer's netlist (ff_cold_high at 0.475 and 0.5 V, fs_cold_low at
@@ -769,3 +776,109 @@ The reviewer did not check extracted netlists, the real bias cell,
 mismatch at other corners or of resistors and capacitors, ``cm_pm_mc``,
 power-down current, the swing at the other end, the p-network's share of
 the CM loop, noise or PSRR.
+
+Review of the fourth plan
+-------------------------
+
+After the third sizing landed, its wake, its device list and the phase
+budget of its differential loop were studied, and the plan was changed: the
+third sizing's CM loop is retired, its successor is chosen between two
+candidates on the wake bench, a replica trim sets the static accuracy before
+``en``, and the ``en`` edge and the boost nodes get rules of their own. One
+reviewer with no part in the plan read the specification and the changed
+plan, worked cases at the worst corners and ran small ngspice decks of single
+devices with stand-in sizes. The plan was changed for each finding, and no
+limit was eased. None of the cases concerns the amplifier as it is now, so
+each stays open until the part it names is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 24 14 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Status
+   * - X1
+     - The injected candidate put PMOS common-gate devices between the
+       n-network's drains and the fold nodes. With its source on a fold node
+       that the boosted cascode holds still, such a device is a current
+       source in series and not a common-gate stage. Sized for the steered
+       24 uA it runs in triode at balance and loads the fold node with 2.5 to
+       5.1 kOhm, and the NMOS counterpart loads the sink node with 4.0 kOhm.
+       That half's output resistance falls 9.2 times, and the gain drops from
+       63 to 67 dB to about 45 to 49 dB.
+     - high
+     - The n-network splits into the fold nodes through NMOS common-gate
+       devices (sources on the joined drains), the p-network into the sink
+       nodes through PMOS ones, and the reference side uses devices of the
+       same type and size.
+     - ``dm_loop`` gain at seven corners on the injected candidate, and the
+       differential margin rerun with their drain capacitance on the fold
+       nodes (CM-loop study).
+     - Open, the candidate is not built.
+   * - X2
+     - With class-A tails the injected candidate slews each output only by
+       the change from balance, (I_N + I_P)/4. At ss_cold_low, where the
+       p-network is starved, 55 uA down needs about 220 uA in the n-network,
+       and 120 MHz into 0.8 pF from the n-network alone needs 603 uS per
+       output (about 187 uA). With the input tail, branches, bias cell,
+       boost amplifiers and replica, the floor is 400 uA before the
+       p-network and about 470 uA over the bias spread.
+     - high
+     - The injected candidate is viable only with class-AB tails. Each
+       candidate gets a current tally per corner before sizing, and the hand
+       wake time (dead time, slewing, 4.6 loop time constants) must stay
+       under 16 ns at every corner.
+     - Current tally and wake-time line per corner in the CM-loop study, and
+       ``supply`` and ``wake`` at seven corners.
+     - Open, the candidates are not built.
+   * - X3
+     - Keepers on the switched source nodes cannot stop the ``en`` edge
+       kick. With the outputs held at 0 V the NMOS cascodes pull the sinks'
+       drains to 0 V wherever the switch sits. In the reviewer's deck (two
+       10/1 um sinks on a 1:20 line fed by 6 uA, drains ramped from 0 to
+       0.25 V in 5 ns at tt) nbias rose by 37 mV (8.4 %), was still 29 mV
+       high 5 ns later and took 10 ns to return within 1 %. A trim line moved
+       by 1 % on about 100 uS of trim gm would leave about 0.75 mV of CM
+       error.
+     - medium
+     - The plan lists the options that can work (currents steered into
+       dummies held at their running drain voltage, with the standby current
+       printed; cascodes cut with their sources; charge compensation; stiff
+       lines) and limits the trim line's move to 0.1 %.
+     - ``wake_line_move`` (1 %) on the wake bench at seven corners, and a
+       0.1 % row for the trim line once the trim cell exists.
+     - Open. The wake bench measures 20 to 46 % on the third sizing's lines
+       (``ota:spec:wake_line_move/schematic``).
+   * - X4
+     - The trim had no time budget. The lines are valid 150 ns after
+       ``en_bias``, and a trim line pulled to a rail must then travel about
+       0.45 V and settle within 1.5 mV in the 50 ns left before ``en``,
+       which needs a loop of at least 13 MHz. ``bias_start`` covers only the
+       bias cell.
+     - medium
+     - The trim settles within those 50 ns from any start, is held on its
+       capacitor through power-down instead of being pulled to a rail, and
+       the wake bench prints its settling at every corner as a row of our
+       own.
+     - A trim-settling row of the wake bench at seven corners, both wakes.
+     - Open, the trim cell is not built.
+   * - X5
+     - The replica, its networks and the trim amplifier sat in ``ota_core``
+       on ``en_bias``, so with ``en`` low ``ota_core`` still drew about
+       18 uA, which breaks the rule of one enable for the whole core.
+     - medium
+     - The replica and the trim amplifier are a cell of their own
+       (``trim``) on ``en_bias``, placed by ``ota`` beside the branches it
+       copies, and ``ota_core`` has no ``en_bias`` port.
+     - ``supply`` printing the current with ``en`` low and ``en_bias``
+       high, and the cell ports in the netlist check.
+     - Open, the trim cell is not built.
+
+The reviewer did not check the boost amplifiers' dynamics, either loop's
+stability on a real sizing, the trim loop, mismatch, noise, PSRR, the swing
+rows, the start-up circuit, the layout faults or the CI time, and reasoned
+the fold-source kick from the vdd preset without simulating it.

@@ -1299,3 +1299,141 @@ pinned to two cores of this machine, took 849 s in all, of which 487 s were
 the benches in signoff's spec check and 118 s the planted faults. A wake run
 takes about 11 s on the schematic.
 
+
+Differential phase margin
+-------------------------
+
+The third sizing missed the ``dm_pm`` row at every corner (47.1 to
+56.0 deg). Its 40/0.35 um PMOS cascodes put most of the fold node's
+capacitance there, and the boost amplifier's own unity-gain frequency sat
+below the main loop's, so the boost loop's doublet fell inside the main
+loop's bandwidth. We now use the plan's starting point:
+
+- PMOS cascodes ``MPCA`` and ``MPCB`` of 10/0.25 um in one finger, in place
+  of 40/0.35 um in four;
+- a 12.9 x 12.9 um ``cap_cmim`` (about 250 fF) from each boost node to vss
+  (``CBA``, ``CBB``), which puts the boost doublet near 26 MHz and holds the
+  cascode gate at AC ground above it;
+- the boost amplifiers' NMOS mirror at 1/1.5 um in place of 1/1 um. With the
+  first two changes alone the gain at ss_hot_low fell to 62.98 dB on the
+  bench and 62.84 dB in hand analysis, just under the plan's 63 dB, and the
+  longer mirror raises the boost gain back to 63.28 dB and 63.44 dB with a
+  slightly better margin. No current is added.
+
+Phase budget
+~~~~~~~~~~~~
+
+``make study`` splits the margin by cause at tt and ss_cold_low. It runs the
+differential loop of the study's harness three times: as built, with both
+cascode gates held at their operating point through 1 TH and 1 TF (no boost
+at AC, so only the fold-node pole is left of the boost path), and with an
+ideal amplifier of gain 1000 from each fold node to its cascode gate (no
+fold-node pole and no doublet). The fold-node cost is the ideal margin less
+the held one, the boost amplifier's cost is the held margin less the built
+one, and the ideal margin's distance from 90 deg is what the other
+non-dominant poles take. The third sizing's devices were run through the
+same study in the working tree of this change, with its cascode and without
+the boost capacitors.
+
+==============  =====================  ====================  ====================  ===========  ===========  ===========
+corner          sizing                 as built (deg, MHz)   gates held            ideal boost  fold node    boost amp
+==============  =====================  ====================  ====================  ===========  ===========  ===========
+tt              third                  52.0, 191             60.3, 268             64.3, 331    4.0 deg      8.4 deg
+tt              now                    64.2, 254             64.8, 260             77.6, 343    12.7 deg     0.7 deg
+ss_cold_low     third                  46.9, 219             57.5, 310             61.6, 388    4.1 deg      10.6 deg
+ss_cold_low     now                    61.5, 293             62.2, 299             76.3, 404    14.1 deg     0.7 deg
+==============  =====================  ====================  ====================  ===========  ===========  ===========
+
+The boost capacitor removes almost all of the boost amplifier's cost. The
+small cascode takes 13 deg from the other poles, most likely its own gate
+capacitance on the output and the fold node, and raises the unity-gain
+frequency from 191 to 254 MHz at tt, which is why the fold-node pole now
+costs more than before. Note that this split is our own. The plan's
+feasibility run split the third sizing's 35 deg differently (19 deg fold
+node, 16 deg boost amplifier) with a method of its own, so the two splits
+cannot be compared term by term.
+
+The differential rows
+~~~~~~~~~~~~~~~~~~~~~
+
+``make signoff`` on the schematic in the working tree of this change gives
+(0.5 pF per output, vicm and vref at 0.6 V):
+
+==============  ================  ================  ================
+corner          DM gain (dB)      DM UGF (MHz)      DM PM (deg)
+                third, now        third, now        third, now
+==============  ================  ================  ================
+tt              65.3, 65.1        191, 253          52.0, 64.1
+ss_cold_low     67.6, 67.3        226, 304          47.1, 61.6
+ss_hot_low      63.8, 63.3        155, 201          53.6, 65.9
+ff_cold_high    66.9, 66.8        245, 335          51.5, 62.3
+ff_hot_high     63.8, 63.7        167, 218          56.0, 66.0
+sf_cold_low     67.5, 67.2        237, 320          49.0, 61.4
+fs_cold_low     68.1, 67.8        213, 289          47.5, 61.4
+==============  ================  ================  ================
+
+``dm_gain``, ``dm_ugf`` and ``dm_pm`` are all met on the schematic, the gain
+at ss_hot_low with 3.3 dB over the row. With 0.64 pF per output, the plan's
+load with junctions and wiring, the study's differential loop gives 172 to
+267 MHz and 66 to 70 deg. The CM loop is hardly touched (``cm_pm`` 58.1 to
+63.4 deg, 57.1 deg least over 40 mismatch samples).
+
+Headroom of the smaller cascode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A 10/0.25 um cascode at 48 uA needs more VSD than the 40/0.35 um one. ``make
+study`` reads VSD minus VDSsat of both cascodes with the outputs driven to
+vref plus and minus 0.2 V, in the benches' own harness with the bias cell,
+because the study's harness found no operating point at ff_cold_high with
+the drive applied.
+
+==============  ===============================  ===============================
+corner          high output (0.8 V), third, now  low output (0.4 V), third, now
+==============  ===============================  ===============================
+tt              +34, -3 mV                       +437, +404 mV
+ss_cold_low     -49, -100 mV                     +358, +326 mV
+ss_hot_low      -140, -225 mV                    +284, +251 mV
+ff_cold_high    +193, +158 mV                    +595, +562 mV
+ff_hot_high     +117, +82 mV                     +518, +486 mV
+sf_cold_low     -55, -111 mV                     +352, +318 mV
+fs_cold_low     -30, -73 mV                      +375, +344 mV
+==============  ===============================  ===============================
+
+The cascode at the high output was already in triode at the four 1.08 V
+corners, where the plan's inequality (``pmos_source_and_cascode`` at
+0.8 V) fails. Every corner has lost 35 to 85 mV there, and the cascode is
+now in triode at tt too. The swing bench's rows move little (CM error 0.25
+to 20.44 mV, CM phase margin 54.5 to 62.9 deg, CM unity-gain frequency 22.6
+to 45.5 MHz). Both the inequality and the swing rows stay open.
+
+The wake with the boost capacitors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan expects the boost capacitors to slow each boost node to about
+6 mV/ns, so the wake bench was run with the sizing of commit 7de8fc8 and
+after this change, both with ``make signoff`` on the schematic:
+
+==============  =================  =================  ==================  ==================  ==============
+corner          settle from 0 V    settle from vdd    error at 20 ns      error at 20 ns      boost node at
+                (ns)               (ns)               from 0 V (mV)       from vdd (mV)       end, from vdd
+                before, after      before, after      before, after       before, after       (mV)
+==============  =================  =================  ==================  ==================  ==============
+tt              -, -               40.2, 43.7         -374, -275          -10.4, -15.9        237, 20
+ss_cold_low     -, 57.0            31.2, 31.0         -491, -323          -1.7, -5.8          197, 10
+ss_hot_low      -, -               41.9, 47.0         -503, -413          -50.7, -45.3        224, 14
+ff_cold_high    50.5, -            33.8, 31.6         -186, -20           +54.3, +11.7        239, 31
+ff_hot_high     -, -               -, -               -181, -125          -129.7, -15.2       185, 25
+sf_cold_low     55.8, 52.3         32.3, 34.4         -437, -146          -4.7, -5.9          207, 14
+fs_cold_low     -, -               23.5, 23.2         -469, -391          -8.5, -8.8          204, 15
+==============  =================  =================  ==================  ==================  ==============
+
+Neither settle row is met before or after. From 0 V the error 20 ns after
+the edge is smaller at every corner, and from vdd the boost nodes now end
+the window within 10 to 31 mV of their values before the edge instead of
+185 to 239 mV. From 0 V the boost nodes still end 252 to 485 mV away,
+because their value before the edge, with the outputs held at 0 V, is far
+from their running value. At ff_cold_high
+the wake from 0 V now ends at -2.8 mV instead of settling, and the other
+corners move by a few ns either way. The reversed deck at tt now settles
+its second wake from 0 V in 59.99 ns, and its first wake from vdd ends at
+-1.39 mV.

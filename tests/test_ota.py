@@ -330,3 +330,67 @@ def test_residue_at_tt(tmp_path):
     assert abs(row["pushed"]) < 20e-6
     # the 1:2 cancelling mirror of the p-network
     assert 1.8 < row["mirror_ratio"] < 2.2
+
+
+# the phase budget and the cascode headroom
+
+def test_boost_variants_hold_or_drive_only_the_cascode_gates():
+    devices = ota.build()
+    built = ota.boost_variant(devices, "built")
+    held = ota.boost_variant(devices, "held")
+    ideal = ota.boost_variant(devices, "ideal")
+    assert "XMPCA outn boosta folda vdd" in built
+    assert "XMPCA outn boosta_held folda vdd" in held and "Lboosta_held boosta boosta_held 1T" in held
+    assert "XMPCB outp boostb_ideal foldb vdd" in ideal and "Eboostb_ideal boostb_ideal 0 pref foldb 1000" in ideal
+    for text in (held, ideal):
+        assert text.count("boosta") > 2 and "XMBMOA boosta " in text
+
+
+def budget_row(corner, margins):
+    return {"corner": corner, **{variant: {"phase_margin": margin, "ugf": 1e8}
+                                 for variant, margin in zip(ota.BUDGET_VARIANTS, margins)}}
+
+
+def test_phase_budget_table_takes_each_cause_as_a_difference():
+    line = ota.phase_budget_table([budget_row("tt", (50.0, 58.0, 70.0))]).splitlines()[1]
+    assert "12.0 deg    8.0 deg" in line
+
+
+def headroom_row(points):
+    return {"corner": "tt", "points": [{"output": output, "margin": margin} for output, margin in points]}
+
+
+@pytest.mark.parametrize("points", [[(0.8, -0.01), (0.4, 0.4)], [(0.4, 0.4), (0.8, -0.01)]])
+def test_headroom_table_names_the_high_and_low_output_in_either_order(points):
+    line = ota.cascode_headroom_table([headroom_row(points)]).splitlines()[1]
+    assert line.split()[1:] == ["0.800", "V", "-10", "mV", "0.400", "V", "400", "mV"]
+
+
+def test_phase_budget_as_built_agrees_with_the_dm_loop_bench(tmp_path):
+    """The study's harness against the bench's, with the bias cell: the built margin within 1 deg at tt."""
+    from bostart.sim import runner
+
+    found = ota.phase_budget(["tt"], tmp_path / "budget")[0]
+    assert runner.main(["dm_loop", "--corner", "tt", "--folder", str(tmp_path / "bench")]) == 0
+    printed = runner.parse((tmp_path / "bench" / "ngspice.out").read_text(), "bench")
+    assert found["built"]["phase_margin"] == pytest.approx(printed["pm_deg"], abs=1.0)
+    assert found["ideal"]["phase_margin"] > found["held"]["phase_margin"] > found["built"]["phase_margin"]
+
+
+def test_cascode_headroom_agrees_with_the_study_harness(tmp_path):
+    """The benches' harness against the study's own, which converges at tt with the drive swept up from 0:
+    the cascode at the high output within 10 mV. Swapped outputs would miss by about 400 mV."""
+    from bostart.sizing import corners, spice
+
+    bench = ota.cascode_headroom(["tt"], tmp_path / "bench")[0]["points"]
+    corner = corners.pick(["tt"])[0]
+    path = ota.probe({"name": "MPCB", "model": "sg13_lv_pmos"})
+    lines = ota.circuit(corner, ota.NETLIST.resolve(), ota.line_voltages(corner)) + [
+        f"Cp outp 0 {ota.LOAD:g}", f"Cn outn 0 {ota.LOAD:g}", ".control", f"save all {path}[vds] {path}[vdss]",
+        f"dc vdrive 0 {ota.SWING:g} 0.01", "let high_out = v(outp)[20]",
+        f"let high_margin = abs({path}[vds][20]) - abs({path}[vdss][20])", "print high_out high_margin",
+        ".endc", ".end", ""]
+    printed = spice.values(spice.run("\n".join(lines), tmp_path / "study"))
+    high = max(bench, key=lambda point: point["output"])
+    assert printed["high_out"] == pytest.approx(high["output"], abs=0.01)
+    assert printed["high_margin"] == pytest.approx(high["margin"], abs=0.01)

@@ -38,7 +38,7 @@ CURRENT = {
 # lengths (um) and the sizes that are not set by a current density
 GEOMETRY = {
     "input": (80.0, 0.35),
-    "pcascode": (40.0, 0.35),
+    "pcascode": (10.0, 0.25),
     "ncascode": (8.0, 0.5),
     "sense_n": (2.0, 0.5),
     "sense_p": (8.0, 0.5),
@@ -46,7 +46,7 @@ GEOMETRY = {
     "feed_cascode_p": (4.0, 0.5),
     "boost_pair": (4.0, 0.5),
     "boost_cascode": (2.0, 0.5),
-    "boost_mirror": (1.0, 1.0),
+    "boost_mirror": (1.0, 1.5),
     "mirror_n": (0.5, 0.5),
     "mirror_bottom": (2.0, 1.0),
     "mirror_cascode": (8.0, 0.5),
@@ -64,6 +64,9 @@ RESISTOR = {"degeneration_n": 120e3, "degeneration_p": 120e3, "load_p": 5e3}
 ACTUATOR = {"n": (1.2, 1.0), "p": (0.5, 0.25)}
 # Miller capacitors from each output to cmcn, W and L in um
 MILLER = (6.0, 6.0)
+# capacitor from each boost node to vss: about 250 fF at 1.5 fF/um2, which puts the boost
+# doublet near 26 MHz and holds the cascode gate at AC ground above it
+BOOST_CAP = (12.9, 12.9)
 RPPD_SQUARE = 257.0
 RPPD_WIDTH = 0.5
 
@@ -173,6 +176,7 @@ def build():
         cell.pmos(f"MBCR{side}", f"bdiode{s}", "pcas", f"bdn{s}", *g["boost_cascode"])
         cell.nmos(f"MBMD{side}", f"bdiode{s}", f"bdiode{s}", "vss", *g["boost_mirror"])
         cell.nmos(f"MBMO{side}", f"boost{s}", f"bdiode{s}", "vss", *g["boost_mirror"])
+        cell.cmim(f"CB{side}", f"boost{s}", "vss", *BOOST_CAP)
 
     # CMFB n-network: a degenerated pair per output, both drains folded into PMOS common-gate
     # devices, the sensing side through a cascoded NMOS diode mirrored onto cmcn, so that
@@ -350,6 +354,9 @@ def circuit(corner, netlist, voltages, vicm=0.6, vref=VREF, enable=None):
         # 1 TOhm from every node to ground: without it the operating point with the
         # high-gain n-network failed at ff_cold_high for some mirror sizes
         ".option rshunt=1e12",
+        # Newton's first pass from zero went to NaN at ff_cold_high with the 10/0.25 um PMOS
+        # cascodes, so the operating point starts with gmin stepping
+        ".option noopiter",
     ]
 
 
@@ -668,7 +675,8 @@ def open_loop(corner, netlist, out=None, load=LOAD):
     them in common mode at AC, so the operating point is the closed loop's.
     """
     lines = circuit(corner, netlist, line_voltages(corner, out))
-    lines[-2] = "X1 " + " ".join(PORTS) + " sensep sensen ota_core_open"
+    cell = lines.index("X1 " + " ".join(PORTS) + " ota_core")
+    lines[cell] = "X1 " + " ".join(PORTS) + " sensep sensen ota_core_open"
     return lines + [
         f"Cp outp 0 {load:g}",
         f"Cn outn 0 {load:g}",
@@ -744,6 +752,119 @@ def dm_loop(corner_names, folder, out=None, netlist=NETLIST, load=LOAD):
              + [f"Cp outp 0 {load:g}", f"Cn outn 0 {load:g}"], folder / corner.name)
             for corner in corners.pick(corner_names)]
     return loop_gain(jobs, "(v(outp) - v(outn)) / (v(inp) - v(inn))", "DM")
+
+
+# the boosted PMOS cascodes and the fold node that each one's amplifier senses
+BOOSTED = {"MPCA": ("boosta", "folda"), "MPCB": ("boostb", "foldb")}
+BUDGET_VARIANTS = ("built", "held", "ideal")
+# the ideal variant's operating point fails at ff_cold_high, and the plan budgets the phase at tt
+BUDGET_CORNERS = ("tt", "ss_cold_low")
+
+
+def boost_variant(devices, variant):
+    """ota_core's text with the PMOS cascode gates as built, held at their operating point, or ideally boosted.
+
+    A gate held through 1 TH and 1 TF has no boost at AC, so only the fold-node pole is left; an
+    ideal amplifier of gain 1000 from the fold node has neither the pole nor the amplifier's doublet.
+    A study of the phase budget, never the cell.
+    """
+    lines = [f".subckt ota_core {' '.join(PORTS)}"]
+    for device in devices:
+        pins = dict(device["pins"])
+        if variant != "built" and device["name"] in BOOSTED:
+            node, fold = BOOSTED[device["name"]]
+            pins["g"] = f"{node}_{variant}"
+            if variant == "held":
+                lines += [f"L{node}_held {node} {node}_held 1T", f"C{node}_held {node}_held 0 1T"]
+            else:
+                lines.append(f"E{node}_ideal {node}_ideal 0 pref {fold} 1000")
+        lines.append(instance(device, pins))
+    return "\n".join(lines + [".ends"]) + "\n"
+
+
+SWING = 0.2
+
+
+def cascode_headroom(corner_names, folder, cells=None):
+    """VSD over VDSsat of each PMOS cascode with the outputs at vref plus and minus SWING, in the benches' harness.
+
+    The benches' harness and bias cell converge at every corner where this study's own harness
+    failed at ff_cold_high with the drive applied, so the supply bench (the plain cell with a drive
+    source) is taken with a control section of our own.
+    """
+    import re
+
+    from bostart.sim import runner
+
+    folder = Path(folder)
+    probes = {name: f"@n.x1.x1.x{name.lower()}.nsg13_lv_pmos" for name in BOOSTED}
+    control = [".control"]
+    for sign, tag in ((1, "up"), (-1, "down")):
+        control += [f"alter vdrive dc={sign * SWING:g}", "op"]
+        for name, path in probes.items():
+            output = "outn" if name == "MPCA" else "outp"
+            key = f"{tag}_{name.lower()}"
+            control += [f"let {key}_out = v({output})", f"let {key}_margin = abs({path}[vds]) - abs({path}[vdss])",
+                        f"print {key}_out {key}_margin"]
+    control.append(".endc")
+    cells = Path(cells or runner.CELLS)
+    entry = runner.bench_entry("supply")
+    found = []
+    jobs = []
+    for corner in corners.pick(corner_names):
+        where = folder / corner.name
+        bench = runner.strip_subckts(runner.netlist_bench(entry["template"], where), runner.defined(cells.read_text()))
+        bench = re.sub(r"\.control.*?\.endc", lambda _: "\n".join(control), bench, flags=re.DOTALL)
+        header = where / "header.spice"
+        header.write_text(runner.own_header(corner.name, entry["conditions"]))
+        jobs.append((corner, (runner.deck("headroom", bench, header.resolve(), cells.resolve()), where)))
+    for (corner, (_, where)), output in zip(jobs, spice.run_many([job for _, job in jobs])):
+        printed = spice.values(output)
+        points = []
+        for tag in ("up", "down"):
+            for name in probes:
+                keys = [f"{tag}_{name.lower()}_{part}" for part in ("out", "margin")]
+                if any(key not in printed for key in keys):
+                    raise spice.SimulationError(f"{where}: the headroom run printed no {keys[0]}")
+                points.append({"output": printed[keys[0]], "margin": printed[keys[1]]})
+        found.append({"corner": corner.name, "points": points})
+    return found
+
+
+def cascode_headroom_table(found):
+    lines = [f"{'corner':13} {'high output':>12} {'VSD - VDSsat':>13} {'low output':>11} {'VSD - VDSsat':>13}"]
+    for row in found:
+        high = max(row["points"], key=lambda point: point["output"])
+        low = min(row["points"], key=lambda point: point["output"])
+        lines.append(f"{row['corner']:13} {high['output']:10.3f} V {high['margin'] * 1e3:10.0f} mV "
+                     f"{low['output']:9.3f} V {low['margin'] * 1e3:10.0f} mV")
+    return "\n".join(lines)
+
+
+def phase_budget(corner_names, folder, out=None):
+    """The differential loop with each cascode gate variant: what the fold node and the boost amplifier cost."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    devices = build()
+    found = {}
+    for variant in BUDGET_VARIANTS:
+        netlist = folder / f"ota_core_{variant}.spice"
+        netlist.write_text(boost_variant(devices, variant))
+        found[variant] = dm_loop(corner_names, folder / variant, out, netlist)
+    return [{"corner": rows[0]["corner"], **{variant: row for variant, row in zip(BUDGET_VARIANTS, rows)}}
+            for rows in zip(*(found[variant] for variant in BUDGET_VARIANTS))]
+
+
+def phase_budget_table(found):
+    lines = [f"{'corner':13} {'PM built':>9} {'held':>9} {'ideal':>9} {'fold node':>10} {'boost amp':>10} "
+             f"{'UGF built':>10} {'held':>9} {'ideal':>9}"]
+    for row in found:
+        margins = [row[variant]["phase_margin"] for variant in BUDGET_VARIANTS]
+        ugfs = [row[variant]["ugf"] / 1e6 for variant in BUDGET_VARIANTS]
+        lines.append(f"{row['corner']:13} " + " ".join(f"{margin:5.1f} deg" for margin in margins)
+                     + f" {margins[2] - margins[1]:6.1f} deg {margins[1] - margins[0]:6.1f} deg "
+                     + " ".join(f"{ugf:5.0f} MHz" for ugf in ugfs))
+    return "\n".join(lines)
 
 
 def ideal_cancelling(text):

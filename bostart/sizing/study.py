@@ -31,6 +31,10 @@ def collect(corner_names=None, folder=OUT):
     print(ota.pull_down_table(pushes))
     print(ota.cm_loop_table(ota.cm_loop(every, Path(folder) / "cm_loop")))
     print(ota.cm_loop_table(ota.dm_loop(every, Path(folder) / "dm_loop"), kind="DM"))
+    budgeted = [name for name in every if name in ota.BUDGET_CORNERS]
+    if budgeted:
+        print(ota.phase_budget_table(ota.phase_budget(budgeted, Path(folder) / "phase_budget")))
+    print(ota.cascode_headroom_table(ota.cascode_headroom(every, Path(folder) / "cascode_headroom")))
     loops = ota.cm_loop(every, Path(folder) / "cm_loop_budget", load=ota.LOAD + ota.WIRING)
     print(ota.budget_table(ota.budgets(points, pulls, pushes, loops)))
     print(ota.line_table(points, pulls))
