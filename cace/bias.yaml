@@ -121,3 +121,34 @@ parameters:
         display: Window
         unit: ns
         typical: 400
+
+  lines:
+    display: Source resistance of the lines
+    description: The change of each line's voltage for a 1 uA test current drawn from it at DC, loaded by the gates of ota_core
+    spec:
+      r_nbias_kohm:
+        display: nbias
+        unit: kOhm
+      r_pbias_kohm:
+        display: pbias
+        unit: kOhm
+      r_ncas_kohm:
+        display: ncas
+        unit: kOhm
+      r_pcas_kohm:
+        display: pcas
+        unit: kOhm
+      r_pref_kohm:
+        display: pref
+        unit: kOhm
+      line_kohm:
+        display: The highest of the five
+        unit: kOhm
+        maximum:
+          value: 11
+    tool:
+      ngspice:
+        template: lines.sch
+        format: ascii
+        suffix: .data
+        variables: [r_nbias_kohm, r_pbias_kohm, r_ncas_kohm, r_pcas_kohm, r_pref_kohm, line_kohm]

@@ -7,8 +7,9 @@ resistor, so it moves far less over the corners than a constant-gm reference.
 Two cascoded line diodes turn that current into ``nbias`` and ``pbias``, and
 two small stacks make the voltage lines ``ncas``, ``pcas`` and ``pref``. A
 start-up branch lifts the cell out of its zero-current state, and ``en_bias``
-powers it down with every line held at its off rail. The cell draws 25 uA at
-tt.
+powers it down with every line held at its off rail. The cell draws 64 uA at
+tt, most of it in the branches that keep each line's source resistance under
+11 kOhm.
 
 bostart/sizing/bias.py holds the devices as code. ``make sizes`` writes them
 into design/sizes.json beside ``ota_core``, and ``make schematic`` types
@@ -96,19 +97,20 @@ Lines
        by ``MPDC`` on ``pcas``
      - the diode's fingers sit at the users' density and drain voltage
    * - ``nbias``
-     - ``MND``, two unit fingers under ``MNDC`` on ``ncas``, fed by two
+     - ``MND``, four unit fingers under ``MNDC`` on ``ncas``, fed by four
        ``pbias`` fingers (``MNF``) under ``MNFC``
      - ``MNDC`` is 1.2/0.5 um per finger, trimmed so that ``ota_core``
        balances at tt as it does in the harness (see below)
    * - ``ncas``
-     - a diode at the cascodes' density (``MCD``, 1/0.5 um) over ten
-       series fingers of the same size (``MCT1`` to ``MCT10``) on the same
-       gate, fed by one ``pbias`` finger
+     - a diode at the cascodes' density (``MCD``, six 1/0.5 um fingers)
+       over ten series stages of the same six fingers (``MCT1`` to
+       ``MCT10``) on the same gate, fed by six ``pbias`` fingers
      - the triode stack's drop follows the sink's VDSsat plus 0.1 V
    * - ``pcas``, ``pref``
-     - six series 2.2/0.5 um fingers (``MPT1`` to ``MPT6``) from vdd on
-       ``pcas``, then a diode at the boost cascodes' density (``MPB``),
-       pulled by a copy of ``MREF`` (``MPG``)
+     - six series stages of six 2.2/0.5 um fingers (``MPT1`` to ``MPT6``)
+       from vdd on ``pcas``, then a diode at the boost cascodes' density
+       (``MPB``, twelve fingers), pulled by a copy of ``MREF`` (``MPG``)
+       and five ``nbias`` fingers (``MPGN``)
      - ``pref`` sits one boost-cascode VSG above ``pcas``, as ``ota_core``'s
        branch replica needs
 
@@ -117,8 +119,12 @@ their threshold moves with the diode's over the corners. In our sweep a single
 1/5 um device kept ``ncas`` within 16 mV over the corners but about 85 mV low,
 and every longer single device that closed the offset came close to
 saturation, where the spread grew past 40 mV. ``pcas`` is pulled by a copy of
-``MREF`` and not by an ``nbias`` finger, because ``MPDC`` and ``MNFC`` need
-``pcas`` before either line can run.
+``MREF`` and not only by ``nbias`` fingers, because ``MPDC`` and ``MNFC`` need
+``pcas`` before either line can run. The rest of its branch's current comes
+from ``nbias`` fingers, because six copies of ``MREF`` loaded the reference's
+gate so much that the cell oscillated after start-up, its line currents
+swinging between 1.7 and 4.8 uA with a period of about 250 ns (``bias_start``
+at tt on the schematic).
 
 The cell delivers, from ``python3 -m bostart.sizing.bias``:
 
@@ -126,13 +132,13 @@ The cell delivers, from ``python3 -m bostart.sizing.bias``:
 corner          nbias               pbias               allowed         ncas          pcas          pref          supply   least margin
                 (uA, x tt, x 3 uA)  (uA, x tt, x 3 uA)  (x 3 uA)        (V, off by)   (V, off by)   (V, off by)
 ==============  ==================  ==================  ==============  ============  ============  ============  =======  ============
-tt              3.02 1.000 1.008    2.97 1.000 0.991    at most 1.13    0.632 -1 mV   0.502 -2 mV   0.975 -5 mV   25.1 uA  27 mV MND
-ss_cold_low     3.20 1.059 1.067    3.17 1.068 1.058    at least 0.93   0.689 +6 mV   0.347 +7 mV   0.884 -1 mV   25.7 uA  21 mV MPD
-ss_hot_low      2.88 0.952 0.960    2.88 0.970 0.961    at least 0.92   0.688 +4 mV   0.358 +14 mV  0.842 +3 mV   23.6 uA  21 mV MPD
-ff_cold_high    3.19 1.056 1.064    3.08 1.037 1.028                    0.580 -5 mV   0.656 -17 mV  1.111 -13 mV  27.0 uA  25 mV MND
-ff_hot_high     2.82 0.932 0.940    2.74 0.922 0.913    at most 1.42    0.571 -12 mV  0.684 +1 mV   1.079 -2 mV   23.8 uA  1 mV MND
-sf_cold_low     3.39 1.120 1.129    3.35 1.126 1.116                    0.668 +11 mV  0.406 -4 mV   0.878 -6 mV   27.4 uA  27 mV MPD
-fs_cold_low     3.01 0.994 1.002    2.94 0.988 0.979    at least 0.78   0.596 -13 mV  0.371 +8 mV   0.885 +0 mV   24.3 uA  21 mV MND
+tt              3.05 1.000 1.015    2.97 1.000 0.988    at most 1.13    0.631 -2 mV   0.488 -16 mV  0.967 -13 mV  63.5 uA  26 mV MND
+ss_cold_low     3.23 1.061 1.077    3.16 1.065 1.053    at least 0.93   0.688 +5 mV   0.327 -13 mV  0.873 -12 mV  64.9 uA  27 mV MND
+ss_hot_low      2.90 0.952 0.966    2.88 0.970 0.959    at least 0.92   0.688 +4 mV   0.344 +0 mV   0.835 -5 mV   59.0 uA  29 mV MND
+ff_cold_high    3.22 1.057 1.073    3.07 1.037 1.025                    0.580 -5 mV   0.643 -31 mV  1.103 -21 mV  69.1 uA  24 mV MND
+ff_hot_high     2.84 0.931 0.945    2.74 0.923 0.912    at most 1.27    0.571 -12 mV  0.672 -10 mV  1.073 -8 mV   60.4 uA  1 mV MND
+sf_cold_low     3.42 1.123 1.140    3.33 1.124 1.111                    0.668 +10 mV  0.386 -24 mV  0.867 -17 mV  69.6 uA  28 mV MND
+fs_cold_low     3.03 0.995 1.010    2.93 0.988 0.976    at least 0.78   0.596 -14 mV  0.357 -6 mV   0.877 -8 mV   61.4 uA  20 mV MND
 ==============  ==================  ==================  ==============  ============  ============  ============  =======  ============
 
 A line's current is what one unit finger of ``ota_core`` carries on it, behind
@@ -142,7 +148,8 @@ a copy of its switch, with its drain held at 0.3 V (``nbias``) or vdd - 0.25 V
 lowered by the cell's own current over 251 uA. Both lines stay inside it at
 every corner, and their ratio between ff_hot_high and ss_cold_low is 0.87 to
 0.88, well inside the 1.5 that the budgets leave. The voltage lines land
-within 17 mV of ``ota.line_voltages``. The margin is VDS minus VDSsat minus
+within 31 mV of ``ota.line_voltages``, the most at ff_cold_high, where the
+``nbias`` fingers pull ``pcas`` harder than a copy of ``MREF`` would. The margin is VDS minus VDSsat minus
 50 mV over every device but the switches, the resets, the inverter, the start-up
 branch, the triode stacks and the two line cascodes. ``MNDC`` and ``MPDC`` run
 at the diode's VGS less its finger's drain voltage, which is under 0.2 V, so
@@ -271,8 +278,14 @@ its ends land on the bottom tracks, and LVS merges the units back into the
 schematic's resistor. The resistors, the NMOS block and the PMOS block each
 sit in their own ring, stacked bottom to top, and every net that two blocks
 share runs on a Metal3 column on the left (bostart/primitives/stack.py).
+The ``ncas`` generator (``MCD``, ``MCT1`` to ``MCT10``) and the ``pref``
+generator (``MPT1`` to ``MPT6``, ``MPB``) have blocks of their own, folded
+into rows of at most 12 fingers. In one row each, their 66 and 48 fingers
+left the middle of the NMOS and PMOS blocks more than 20 um from the rings
+(LU.b and LU.a).
 
-The cell is 33 by 117 um. It passes signoff's drc, lvs (with pins and device
+The cell is 41 by 193 um (7,910 um2, against 33 by 117 um before the lines
+were stiffened). It passes signoff's drc, lvs (with pins and device
 sizes) and pex, and our ring, latchup, widespace and fingers checks. No
 dummies sit at the row ends yet, because the schematic has none.
 
@@ -319,7 +332,60 @@ Both the row of our own configuration (150 ns) and the specification's
 stretch row (200 ns) hold at every corner, with 51 ns to spare at
 ss_hot_low.
 
+With the stiffer lines (below) the same run gives 78.1 ns at tt, 89.0 at
+ss_cold_low, 89.8 at ss_hot_low, 70.3 at ff_cold_high, 71.9 at ff_hot_high,
+77.1 at sf_cold_low and 82.4 at fs_cold_low, and 4.3 nA with ``en_bias`` low
+at tt.
+
+The bench reads its ``en_bias`` edges back from the waveform: each must lie
+within 0.5 ns of the times that the datasheet gives (0, 400 and 500 ns), or
+the run gives no figure. The planted fault ``bias_start_edge`` moves the
+second edge to 550 ns, where the start-up would still come in under the
+row, and the run is refused.
+
 The planted fault ``startup_removed`` (tests/faults/startup_removed.patch)
 removes ``MSTART``. The cell then stays off, the bench gives the whole
 400 ns window, and signoff's faults check counts the failed ``bias_start``
 row as the catch.
+
+Source resistance of the lines
+------------------------------
+
+The wake of ``ota`` needs lines that recover from the charge the ``en`` edge
+puts on them, and a feasibility run met the wake with the lines behind
+11 kOhm and missed it behind 22 kOhm. The ``lines`` bench
+(xschem/tb/lines.sch, datasheet cace/bias.yaml) measures each line's source
+resistance with the gates of ``ota_core`` on it: 1 uA is drawn from one line
+at a time, and the figure is the change of that line's voltage over 1 uA.
+The bench wakes the cell with ``en_bias`` and applies the test currents in
+slots of 150 ns from 300 ns on, because a DC operating point of the running
+cell failed at the cold corners on the extracted netlist. Each change is
+read 1 ns before its current ends, and the run gives no figure if more than
+2 % of it came in the last 49 ns of the slot. Our row ``line_resistance``
+holds the highest of the five lines to 11 kOhm.
+
+The first cell gave 14.2 kOhm on ``nbias``, 56 on ``ncas``, 49 on ``pcas``
+and 40 on ``pref`` at tt. The ``nbias`` branch now has four unit fingers,
+the ``ncas`` generator six in parallel at each stage, and the ``pcas`` and
+``pref`` generator six, five of them pulled by ``nbias`` fingers. The cell
+draws 38 uA more for it. ``make signoff`` on the extracted cell, in the
+working tree of the commit that brings the bench, gives:
+
+==============  =======  =======  =======  =======  =======
+corner          nbias    pbias    ncas     pcas     pref
+                (kOhm)   (kOhm)   (kOhm)   (kOhm)   (kOhm)
+==============  =======  =======  =======  =======  =======
+tt              7.50     7.41     9.07     8.61     6.99
+ss_cold_low     6.19     5.86     7.26     7.66     6.29
+ss_hot_low      9.01     8.90     10.65    9.95     8.07
+ff_cold_high    6.08     5.90     7.14     7.22     5.87
+ff_hot_high     8.80     9.55     10.65    9.51     7.59
+sf_cold_low     5.95     5.65     7.01     7.33     6.00
+fs_cold_low     6.37     6.21     7.49     7.84     6.43
+==============  =======  =======  =======  =======  =======
+
+The row holds at every corner, with 0.35 kOhm to spare on ``ncas`` at
+ss_hot_low and ff_hot_high. The same bench with the test currents driven at
+1 Hz gives the small-signal impedance, which agrees with these figures
+within 10 % (tests/test_lines.py).
+

@@ -1437,3 +1437,117 @@ the wake from 0 V now ends at -2.8 mV instead of settling, and the other
 corners move by a few ns either way. The reversed deck at tt now settles
 its second wake from 0 V in 59.99 ns, and its first wake from vdd ends at
 -1.39 mV.
+
+A clean-clone ``.ci/run`` of commit 36dad2d with an empty HOME, pinned to two
+cores of this machine, passed in 815 s, of which 592 s were the build and
+``make signoff``.
+
+The en edge: first tries
+------------------------
+
+The ``en`` edge moves the lines by 20 to 43 % of their gate drive (Wake
+bench above), against our row of 1 %. To find where the charge comes from,
+a diagnostic copy of the tt deck held the five lines at their running values
+with ideal sources and put a 0 V source in series with every gate on them,
+so that each gate's charge in the 5 ns after the edge could be read. The
+ideal sources were in that diagnostic deck only.
+
+==========  ======================================================  =====================
+line        largest contributors (wake from 0 V, from vdd)          total on the line
+==========  ======================================================  =====================
+nbias       ``MTAIL`` +22 / +28 fC, network tails about +1 fC each  +30 / +37 fC
+pbias       ``MFIXA`` and ``MFIXB`` -73 / +34 fC, the ``swcmfbp``   -113 / +7 fC
+            legs about -40 / -27 fC
+ncas        ``MNCA`` and ``MNCB`` -21 / +14 fC                      -21 / +15 fC
+pcas        ``MNGS``, ``MNGR``, ``MRPC``, ``MBCIA``, ``MBCIB``       -12 / -2 fC
+pref        ``MBRA``, ``MBRB``                                      -4 / +2 fC
+==========  ======================================================  =====================
+
+With the real lines in place the lines give up only 2 to 6 fC in the first
+nanosecond, so each line is dragged at almost constant charge through the
+gate capacitance of the devices whose sources jump at the edge: ``swtail``
+falls by 0.25 to 0.32 V within 0.1 ns, and the sinks' drains move from 0 to
+0.15 V after the wake from 0 V and from 0.54 to 0.09 V after the wake from
+vdd.
+
+Five variants of ``ota_core`` were then run on the wake bench. Each is a
+scratch copy of the schematic netlist of commit 36dad2d with the edits
+listed, run with ``python3 -m bostart.sim.runner wake --corner tt --netlist
+COPY``; none of them is in the design. The line moves are the largest of
+the two wakes, and the standby current is the supply with ``en`` low and
+``en_bias`` high.
+
+==================================  ==========  ============================  ============  ===========  ===========  ===========
+variant                             line move   nbias, pbias, ncas, pcas,     settle from   error at     standby      DM loop at
+                                    (%)         pref (%)                      0 V, vdd      20 ns, 0 V   (uA)         tt
+                                                                              (ns)          / vdd (mV)
+==================================  ==========  ============================  ============  ===========  ===========  ===========
+as built                            38.8        27.5, 38.8, 24.5, 8.0, 3.4    -, 43.7       -275 / -16   25           253 MHz,
+                                                                                                                      64.1 deg
+keepers on the switched sources     22.4        7.0, 16.6, 22.4, 7.1, 4.5     42.2, 56.9    +67 / -370   67 to 176    not run
+steering of the tail and the fold   36.9        5.0, 5.2, 36.9, 10.7, 8.0     -, 43.7       +20 / +5     229 to 351   not run
+sources into dummies
+steering of every source            17.3        3.4, 5.4, 17.3, 10.2, 8.0     -, -          -472 / -427  573 to 674   not run
+core kept running, outputs behind   24.2        0.45, 0.55, 24.2, 1.9, 0.71   44.9, 30.3    +79 / -13    238          192 MHz,
+transmission gates                                                                                                    68.7 deg
+the same with 250 fF on ncas        6.9         0.33, 0.54, 6.9, 1.9, 0.68    36.4, 29.6    +78 / -13    238          192 MHz,
+                                                                                                                      68.7 deg
+==================================  ==========  ============================  ============  ===========  ===========  ===========
+
+- The keepers (small switches that hold each switched source node at its
+  rail while ``en`` is low) quiet ``nbias`` but not ``ncas``, which rises by
+  139 mV as the sinks' drains come up from 0 V, as review case X3 expected.
+- Steering the tail and the fold sources into dummies (an NMOS follower on
+  vref for the tail, a PMOS on ``pcas`` for the fold sources) cuts the kick
+  on ``nbias`` and ``pbias`` to 5 %, but ``ncas`` gets worse, and ``cmcp``
+  falls to 0.19 V in standby and turns the CM section hard on. Steering every
+  source as well leaves the CM networks winding up against the held outputs.
+- Keeping the core running behind transmission gates (NMOS 40/0.13 um and
+  PMOS 80/0.13 um per output, the sensing gates and Miller capacitors on the
+  inner side) takes every line but ``ncas`` under 2 %, and the boost nodes
+  end within 0.2 mV of their values, because the boost amplifiers never
+  stop. Closing the gate shares the inner node's charge with the 0.5 pF held
+  at the rail, which pulls the cascodes' drains and so ``ncas``. A 250 fF
+  capacitor on ``ncas`` brings that to 6.9 % at tt and 4.5 % at ss_cold_low
+  (30 and 45 um squares left the bias cell in a wrong state after power-down).
+  The cost is 238 uA of standby current, 24 % of the differential unity-gain
+  frequency (253 to 192 MHz at tt), and 56.9 deg of differential margin at
+  ss_cold_low, below the ``dm_pm`` row. At ff_hot_high the wake bench gave no
+  figures, because the closing gate pulled ``outp`` 21.6 mV off its preset
+  while the bench's switch was still closed.
+
+None of the variants meets the 1 % row, and the one that comes nearest
+breaks ``dm_pm``, so the design keeps its source-leg switches for now. The
+runs point to the sinks' drains and the inner output nodes as the part
+still to solve, together with a way to keep the running current in standby
+that does not cost differential bandwidth. These runs used the bias cell of
+commit 36dad2d, before its lines were stiffened (doc/bias.rst).
+
+Stiffer lines
+~~~~~~~~~~~~~
+
+The bias cell's lines now hold 11 kOhm of source resistance at every
+corner (doc/bias.rst, Source resistance of the lines). ``make signoff`` on
+the schematic, with the sizing of commit 36dad2d and then with the stiffer
+cell, gives on the wake bench:
+
+==============  ===============  =================  =================  ===================  ===================
+corner          line move (%)    settle from 0 V    settle from vdd    error at 20 ns       error at 20 ns
+                before, after    (ns)               (ns)               from 0 V (mV)        from vdd (mV)
+                                 before, after      before, after      before, after        before, after
+==============  ===============  =================  =================  ===================  ===================
+tt              38.8, 33.1       -, -               43.7, 36.4         -275, -237           -15.9, -5.0
+ss_cold_low     20.1, 16.4       57.0, 58.0         31.0, 33.0         -323, -319           -5.8, +5.5
+ss_hot_low      31.3, 27.1       -, -               47.0, 26.9         -413, -385           -45.3, -21.2
+ff_cold_high    40.2, 34.0       -, -               31.6, 25.3         -20, -39             +11.7, -0.7
+ff_hot_high     42.9, 37.1       -, -               -, 58.3            -125, -91            -15.2, +96.8
+sf_cold_low     22.7, 19.0       52.3, 47.1         34.4, 22.0         -146, -49            -5.9, +1.5
+fs_cold_low     31.6, 26.4       -, 59.3            23.2, 29.6         -391, -350           -8.8, +3.9
+==============  ===============  =================  =================  ===================  ===================
+
+The kick shrinks by 13 to 18 %, and the wake from vdd now settles at every
+corner, in 22.0 to 58.3 ns. It is still far from the 1 % and 20 ns rows. The supply
+with both enables high rises to 254.5 to 300.7 uA (276.6 uA at tt), and the
+differential margin is 60.9 deg at sf_cold_low, the least of the seven
+corners.
+

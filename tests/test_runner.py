@@ -93,6 +93,16 @@ def test_swing_that_does_not_print_its_drive_fails():
         runner.judge(printed, ["cm_error_mv"], "case", conditions={"drive_level": 0.2})
 
 
+@pytest.mark.parametrize("drift, passes", [(2.0, True), (2.01, False)])
+def test_figures_that_had_not_settled_are_refused(drift, passes):
+    printed = {"drift_pct": drift, "line_kohm": 9.0}
+    if passes:
+        assert runner.judge(printed, ["line_kohm"], "case") == {"line_kohm": 9.0}
+    else:
+        with pytest.raises(runner.StimulusError, match="had not settled"):
+            runner.judge(printed, ["line_kohm"], "case")
+
+
 def test_figure_absent_with_a_reason_is_passed_over_and_others_still_fail():
     printed = {"settle_high_ns": 12.0}
     assert runner.judge(printed, ["settle_low_ns", "settle_high_ns"], "case",

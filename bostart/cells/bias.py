@@ -12,6 +12,8 @@ from bostart.primitives.stack import Stack
 SIZES = Path(__file__).resolve().parents[2] / "design" / "sizes.json"
 # longest rppd unit; longer resistors are drawn as an even number of units in series
 LONGEST = 16.0
+GENERATORS = {"nmos": (("MCD", "MCT"), "ncas"), "pmos": (("MPT", "MPB"), "pref")}
+GENERATOR_ROW = 12
 
 
 def load(path=SIZES):
@@ -52,6 +54,14 @@ def build(layout, path=SIZES):
     blocks = []
     for kind in ("nmos", "pmos"):
         members = [device for device in devices if MODELS.get(device["model"]) == kind]
+        # The ncas and pref generators get blocks of their own, folded into short rows, because
+        # their long rows left the middle of the NMOS and PMOS blocks more than 20 um from the
+        # rings (LU.b and LU.a).
+        generator, name = GENERATORS[kind]
+        own = [device for device in members if device["name"].startswith(generator)]
+        members = [device for device in members if device not in own]
+        if own:
+            blocks.append(device_block(layout, layout.create_cell(f"bias_{name}"), kind, own, most=GENERATOR_ROW))
         blocks.append(device_block(layout, layout.create_cell(f"bias_{kind}"), kind, members))
     # the resistors go below, so that the nets between the NMOS and PMOS blocks stay short
     resistors = [device for device in devices if device["model"] == "rppd"]

@@ -41,11 +41,12 @@ def finger(device):
     return round(width, 3)
 
 
-def device_block(layout, cell, kind, devices):
+def device_block(layout, cell, kind, devices, most=None):
     """A Block with one row per finger geometry (w per finger, l), every device split into its fingers.
 
     Each device is a dict as in design/sizes.json: name, model, pins (d, g, s, b), w and l in um, ng.
-    The bulk must be the ring's rail. LVS merges the fingers back into the device.
+    The bulk must be the ring's rail. LVS merges the fingers back into the device. With most given,
+    a geometry of more fingers than that continues in further rows.
     """
     rail = RAILS[kind]
     groups = {}
@@ -59,19 +60,26 @@ def device_block(layout, cell, kind, devices):
         raise kit.KitError(f"no {kind} device for {cell.name}")
 
     block = Block(layout, cell, kind, rail)
-    for index, ((width, length), members) in enumerate(groups.items()):
-        channel, gate = [], []
-        for device in members:
-            for pin, nets in (("s", channel), ("d", channel), ("g", gate)):
-                if device["pins"][pin] not in nets:
-                    nets.append(device["pins"][pin])
-        row = block.row(microns(width), microns(length), 1, channel=channel, gate=gate,
-                        facing="up" if index % 2 == 0 else "down")
-        pitch = row.width + SPACE
+    rows = 0
+    for (width, length), members in groups.items():
         by_name = {device["name"]: device for device in members}
         order = centroid_order({device["name"]: device["ng"] for device in members})
-        for position, name in enumerate(order):
-            pins = by_name[name]["pins"]
-            row.add(position * pitch, name, pins["s"], pins["d"], pins["g"])
+        size = most or len(order)
+        for start in range(0, len(order), size):
+            chunk = order[start:start + size]
+            channel, gate = [], []
+            for device in members:
+                if device["name"] not in chunk:
+                    continue
+                for pin, nets in (("s", channel), ("d", channel), ("g", gate)):
+                    if device["pins"][pin] not in nets:
+                        nets.append(device["pins"][pin])
+            row = block.row(microns(width), microns(length), 1, channel=channel, gate=gate,
+                            facing="up" if rows % 2 == 0 else "down")
+            rows += 1
+            pitch = row.width + SPACE
+            for position, name in enumerate(chunk):
+                pins = by_name[name]["pins"]
+                row.add(position * pitch, name, pins["s"], pins["d"], pins["g"])
     block.draw()
     return block

@@ -28,6 +28,8 @@ class Stack:
             offset = below + GAP - area.bottom
         else:
             offset = -area.bottom
+        # a block's box can end off the grid (an implant's edge), and its contents must not follow it there
+        offset = -(-offset // kit.GRID_NM) * kit.GRID_NM
         kit.place(self.cell, block.cell, 0, offset)
         self.parts.append((block, offset, area))
         return offset

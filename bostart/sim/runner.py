@@ -31,6 +31,8 @@ CONDITIONS = ("vdd", "cload", "vicm", "vref")
 DC_PHASE_LIMIT = 45.0
 # least values of what a bench printed to show that it ran where it should (mV per output)
 REACHED = {"reached_mv": 195.0, "high_reached_mv": 195.0, "low_reached_mv": 195.0}
+# greatest values of what a bench printed to show that its figures had settled (percent)
+SETTLED = {"drift_pct": 2.0}
 # drive levels that a bench printed at each end of a sweep, as a sign of the datasheet's drive_level
 DRIVES = {"high_drive_v": 1.0, "low_drive_v": -1.0}
 DRIVE_TOLERANCE = 1e-3
@@ -239,6 +241,8 @@ def judge(printed, figures, where, absent=None, conditions=None):
             raise BenchError(f"{where}: the loop is not negative feedback at DC ({name} = {value:.1f} deg)")
         if name in REACHED and not value >= REACHED[name]:
             raise StimulusError(f"{where}: {name} = {value:.1f}, short of {REACHED[name]:g}")
+        if name in SETTLED and not value <= SETTLED[name]:
+            raise StimulusError(f"{where}: {name} = {value:.2f}, past {SETTLED[name]:g}: the figures had not settled")
     level = (conditions or {}).get("drive_level")
     if level is not None:
         for name, sign in DRIVES.items():

@@ -17,8 +17,9 @@ UNIT = ota.UNIT
 NMOS_FINGER = ota.NMOS_FINGER
 PMOS_FINGER = ota.PMOS_FINGER
 
-# unit fingers of each branch
-UNITS = {"pbias": 2, "nbias": 2, "reference": 1, "shift": 1, "ncas": 1}
+# unit fingers of each branch; the nbias, ncas and pref branches carry several units so that each
+# line's DC source resistance stays under 11 kOhm (the lines bench)
+UNITS = {"pbias": 2, "nbias": 4, "reference": 1, "shift": 1, "ncas": 6, "pref": 6}
 
 # W and L in um; the triode stacks give W, L and the number of fingers in series
 GEOMETRY = {
@@ -60,20 +61,26 @@ def switch_width(kind, current):
 
 
 def on_grid(width):
-    """width rounded so that each of its fingers is a whole number of 5 nm."""
+    """width rounded so that each of its fingers is a whole number of 10 nm.
+
+    The kit's PCell centres its contacts in the finger, so a finger of an odd number of 5 nm
+    steps (9.335 um) put them off the 5 nm grid.
+    """
     count = ota.fingers(width)
-    return round(round(width / count / 0.005) * 0.005 * count, 3)
+    return round(round(width / count / 0.01) * 0.01 * count, 3)
 
 
 def units(finger, count):
     return finger[0] * count, finger[1], count
 
 
-def stack(cell, kind, prefix, drain, source, gate, geometry):
+def stack(cell, kind, prefix, drain, source, gate, geometry, parallel=1):
+    """count devices in series on one gate, each of parallel fingers of the geometry's width."""
     width, length, count = geometry
     chain = [drain] + [f"{prefix.lower()}{index}" for index in range(1, count)] + [source]
     for index in range(count):
-        getattr(cell, kind)(f"{prefix}{index + 1}", chain[index], gate, chain[index + 1], width, length)
+        getattr(cell, kind)(f"{prefix}{index + 1}", chain[index], gate, chain[index + 1], width * parallel, length,
+                            parallel)
 
 
 def build():
@@ -89,7 +96,7 @@ def build():
 
     # source-leg switches
     cell.pmos("MSWP", "top", "sleep", "vdd", on_grid(switch_width("p", pmos_units * UNIT)), 0.13)
-    cell.nmos("MSWN", "foot", "en_bias", "vss", on_grid(switch_width("n", (u["nbias"] + 1) * UNIT)), 0.13)
+    cell.nmos("MSWN", "foot", "en_bias", "vss", on_grid(switch_width("n", (u["nbias"] + u["pref"]) * UNIT)), 0.13)
 
     # reference: the follower puts VGS of MREF, less the shift current's drop in RSHIFT, across RREF
     cell.pmos("MPD", "pdrain", "pbias", "top", *units(PMOS_FINGER, u["pbias"]))
@@ -109,13 +116,17 @@ def build():
 
     # ncas: a cascode-density diode over a triode stack on the same gate
     cell.pmos("MCF", "ncas", "pbias", "top", *units(PMOS_FINGER, u["ncas"]))
-    cell.nmos("MCD", "ncas", "ncas", "ncasdrop", *g["ncas_diode"])
-    stack(cell, "nmos", "MCT", "ncasdrop", "vss", "ncas", g["ncas_triode"])
+    cell.nmos("MCD", "ncas", "ncas", "ncasdrop", *units(g["ncas_diode"], u["ncas"]))
+    stack(cell, "nmos", "MCT", "ncasdrop", "vss", "ncas", g["ncas_triode"], u["ncas"])
 
-    # pref and pcas: a triode stack from vdd, then a boost-cascode-density diode, pulled by a copy of MREF
-    stack(cell, "pmos", "MPT", "pref", "vdd", "pcas", g["pref_triode"])
-    cell.pmos("MPB", "pcas", "pcas", "pref", *units(g["pcascode"], 2))
+    # pref and pcas: a triode stack from vdd, then a boost-cascode-density diode, pulled by a copy of
+    # MREF and, once the cell runs, by nbias fingers. Six copies of MREF instead put so much Miller
+    # capacitance on the reference's gate that the cell oscillated with a period of about 250 ns,
+    # and five of them under a cascode on ncas left it unable to start.
+    stack(cell, "pmos", "MPT", "pref", "vdd", "pcas", g["pref_triode"], u["pref"])
+    cell.pmos("MPB", "pcas", "pcas", "pref", *units(g["pcascode"], 2 * u["pref"]))
     cell.nmos("MPG", "pcas", "reference", "vss", *g["reference"])
+    cell.nmos("MPGN", "pcas", "nbias", "foot", *units(NMOS_FINGER, u["pref"] - 1))
 
     # start-up: MSTART lifts refgate until the sensor on nbias takes the pull-up's current
     # We kick refgate and not pbias because MREF then absorbs the kick, so the follower's current

@@ -29,6 +29,7 @@ The datasheet is cace/ota.yaml, in CACE's format. It names every bench with its 
 | vref_sweep | the operating point at the vref of the run (signoff steps it from 0.35 to 0.85 V) | cm_error_mv |
 | supply | the current from vdd with both enables high, then with both low | idd_on_ua, idd_off_na |
 | bias_start | the bias cell alone (cace/bias.yaml), its lines loaded by ota_core: en_bias rises, falls for 100 ns and rises again | startup_ns, off_na |
+| lines | the bias cell alone (cace/bias.yaml), loaded by ota_core's gates: each line's DC source resistance, the change of its voltage for 1 uA drawn from it | r_nbias_kohm to r_pref_kohm, line_kohm |
 
 Our plain runner reads the datasheet, netlists a bench with xschem, writes the deck into its own run folder beside the kit's .spiceinit, runs ngspice on one thread and prints `name = number` lines. It is the command of each [[bench]] in signoff/ota.toml, and it runs on its own too:
 
