@@ -100,7 +100,7 @@ datasheet: build/.setup $(TABLES) build/netlist/ota.spice
 signoff: build/.setup $(TABLES) gds netlists ring fingers latchup widespace
 	signoff run signoff/ota.toml
 
-test: build/.setup $(TABLES) build/netlist/ota_core.spice build/netlist/ota.spice
+test: build/.setup $(TABLES) build/netlist/ota_core.spice build/netlist/ota.spice build/netlist/bias.spice
 	$(PYTHON) -m pytest -q tests
 
 clean:
