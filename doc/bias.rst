@@ -389,3 +389,7 @@ ss_hot_low and ff_hot_high. The same bench with the test currents driven at
 1 Hz gives the small-signal impedance, which agrees with these figures
 within 10 % (tests/test_lines.py).
 
+A clean-clone ``.ci/run`` of commit b8a4716 with an empty HOME, pinned to two
+cores of this machine, passed in 899 s with this bench in it, of which 471 s
+were the benches in signoff's spec check.
+

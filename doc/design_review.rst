@@ -851,8 +851,11 @@ each stays open until the part it names is built.
        lines) and limits the trim line's move to 0.1 %.
      - ``wake_line_move`` (1 %) on the wake bench at seven corners, and a
        0.1 % row for the trim line once the trim cell exists.
-     - Open. The wake bench measures 20 to 46 % on the third sizing's lines
-       (``ota:spec:wake_line_move/schematic``).
+     - Open. The wake bench measures 16 to 37 % on the lines with the
+       stiffer bias cell (``ota:spec:wake_line_move/schematic``), and the
+       first tries (keepers, steering, the core running behind output
+       transmission gates) are in doc/ota.rst, The en edge: first tries. The
+       trim line's 0.1 % row comes with the trim cell.
    * - X4
      - The trim had no time budget. The lines are valid 150 ns after
        ``en_bias``, and a trim line pulled to a rail must then travel about
