@@ -3,6 +3,7 @@
 import argparse
 import json
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -792,8 +793,6 @@ def cascode_headroom(corner_names, folder, cells=None):
     failed at ff_cold_high with the drive applied, so the supply bench (the plain cell with a drive
     source) is taken with a control section of our own.
     """
-    import re
-
     from bostart.sim import runner
 
     folder = Path(folder)
