@@ -1523,6 +1523,56 @@ still to solve, together with a way to keep the running current in standby
 that does not cost differential bandwidth. These runs used the bias cell of
 commit 36dad2d, before its lines were stiffened (doc/bias.rst).
 
+A second round ran the transmission-gate variant on the stiffer lines of
+commit d819601, again as scratch copies of the schematic netlist. The
+stiffer cell halves the ``ncas`` kick (11.5 % at tt without a capacitor,
+4.7 % with 250 fF). Three further changes brought every line under 2 %:
+
+- The gates close after ``en`` through a short inverter chain (the NMOS
+  halves about 0.2 to 0.3 ns and the PMOS halves 0.3 to 0.65 ns late), so
+  they no longer pull the held output off its preset at ff_hot_high.
+- The NMOS halves close a few ns after the PMOS halves, through a 200 kOhm
+  rppd on their gate. This cuts the ``ncas`` kick by about three times,
+  because the inner node no longer collapses through both halves at once.
+- A 28 um square ``cap_cmim`` on ``ncas``, and an rppd of about 5 kOhm in
+  series with each Miller capacitor for 2 deg more differential margin.
+
+Smaller gates gave more bandwidth but less margin, because the NMOS half
+barely conducts at 0.6 V at ss_cold_low, and moving the Miller capacitors to
+the outer nodes made the CM loop oscillate while ``en`` was low. The best
+variant gives, at the seven corners:
+
+==============  ==========  ===========  =========  ==========  ===========
+corner          line move   DM UGF       DM PM      settle from  standby
+                (%)         (MHz)        (deg)      0 V, vdd     (uA)
+                                                    (ns)
+==============  ==========  ===========  =========  ==========  ===========
+tt              1.14        189.3        69.8       41.1, 25.8   277
+ss_cold_low     0.54        235.6        62.1       56.6, 39.3   266
+ss_hot_low      0.72        150.9        70.8       -, 45.4      255
+ff_cold_high    1.76        248.7        68.5       40.0, 19.2   301
+ff_hot_high     1.99        159.5        72.0       54.9, 30.6   269
+sf_cold_low     0.71        240.9        67.1       46.7, 30.0   293
+fs_cold_low     0.68        220.4        65.3       -, 36.9      255
+==============  ==========  ===========  =========  ==========  ===========
+
+It still misses the 1 % row at tt, ff_cold_high and ff_hot_high, and the
+5 ns boost row at six corners (17.5 to 41.3 ns). It is not in the design,
+for these reasons:
+
+- The source-leg switches move to ``en_bias``, so ``ota_core`` needs an
+  ``en_bias`` port, which the plan reserves for the trim cell (review case
+  X5).
+- The differential unity-gain frequency falls from 255 to 189 MHz at tt,
+  with 0.9 MHz to spare at ss_hot_low.
+- The 28 um capacitor slows the restore of the lines to 147 ns at
+  ff_hot_high (read from the wake data), against the 150 ns of
+  ``bias_start``.
+- With ``en`` low the CM loop closed on the inner nodes has only 21 deg at
+  ff_hot_high.
+- The ``cm_loop`` and ``swing`` benches cannot open the loop, because no
+  MOS gate sits on the outputs any more.
+
 Stiffer lines
 ~~~~~~~~~~~~~
 
