@@ -28,13 +28,13 @@ def logical_lines(text):
     return lines
 
 
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?[a-z]*", re.IGNORECASE)
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?", re.IGNORECASE)
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
 def number(text):
     """The value of a SPICE number such as 0.5p or 2meg; ValueError for anything else."""
-    match = NUMBER.fullmatch(str(text).strip())
+    match = NUMBER.fullmatch(str(text))
     if not match:
         raise ValueError(f"{text!r} is not a SPICE number")
     value, scale = match.groups()

@@ -1,6 +1,5 @@
 """Finger check: gate fingers drawn in the GDS against the schematic's devices, dummies included."""
 
-import re
 import sys
 from collections import Counter
 
@@ -18,8 +17,6 @@ RESISTORS = {"rppd", "rhigh", "rsil"}
 # the parameters of the kit's sg13_lv_nmos and sg13_lv_pmos subcircuits
 PARAMETERS = {"w", "l", "ng", "m", "mm_ok", "as", "ad", "pd", "ps", "trise", "z1", "z2", "wmin", "rfmode",
               "pre_layout"}
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
-NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?$", re.IGNORECASE)
 
 
 # layout side
@@ -90,11 +87,10 @@ def layout_fingers(path):
 # schematic side
 
 def number(text, where):
-    match = NUMBER.match(text)
-    if not match:
-        raise CannotCheck(f"{where}: {text!r} is not a plain number")
-    value, scale = match.groups()
-    return float(value) * (SCALE[scale.lower()] if scale else 1.0)
+    try:
+        return spicetext.number(text)
+    except ValueError:
+        raise CannotCheck(f"{where}: {text!r} is not a plain number") from None
 
 
 def whole(text, where):

@@ -1,7 +1,6 @@
 """Netlist check: xschem's netlist of a generated schematic against its cell in design/sizes.json."""
 
 import argparse
-import re
 import sys
 from decimal import Decimal
 from pathlib import Path
@@ -12,7 +11,6 @@ from bostart.sizing.schematic import MODELS, SIZES, BadSizes, read_cell
 NAME = "netlist_check"
 
 # exit codes: 0 every device and port agrees, 1 a difference, 2 nothing could be checked
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?", re.IGNORECASE)
 EXPONENT = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3, "meg": 6, "g": 9, "t": 12}
 LENGTHS = {"w", "l"}
 COUNTS = {"ng", "m", "b"}
@@ -24,7 +22,7 @@ class CannotCheck(Exception):
 
 def number(text, where, exponent=0):
     """The value of a SPICE number, in units of 10**exponent."""
-    match = NUMBER.fullmatch(text)
+    match = spicetext.NUMBER.fullmatch(text)
     if not match:
         raise CannotCheck(f"{where}: {text!r} is not a plain number")
     value, scale = match.groups()
