@@ -578,7 +578,10 @@ pending list as ``bostart:review:v1`` to ``v7``.
      - Compensate the boost loops (as for V1), and give the vref sweep a
        start that finds the running state.
      - ``cm_loop`` at vref 0.35 and 0.85 V at every corner, not built.
-     - Open.
+     - Open. The third sizing's CM loop still oscillates at ff_cold_high
+       with low vref: -30.2 deg at 0.4 V, 147 mV peak to peak at
+       86 MHz after a wake (OTA and bias cell, section Loop rows over the
+       vref range).
    * - V7
      - With the outputs at vref plus and minus 0.2 V, the CM loop's
        unity-gain frequency is 17 to 45 MHz against the plan's 50 MHz, the

@@ -190,7 +190,13 @@ Each cell has an xschem schematic, a generator and a GDS, all built by make.
      - differential output, common mode held at vref
    * - vref
      - input
-     - output common-mode reference, 0.35 to 0.85 V
+     - output common-mode reference, 0.35 to 0.85 V. The loop rows are met
+       at 0.6 V. Towards both ends of the range the differential gain
+       misses 60 dB, and at ff_cold_high below 0.42 V the differential
+       margin misses 60 deg. The CM loop misses 45 deg at ff_hot_high
+       below 0.57 V, at ff_cold_high below 0.44 V and at sf_cold_low near
+       0.4 V, and at ff_cold_high between 0.37 and 0.43 V it is unstable
+       (section Loop rows over the vref range).
    * - en
      - input
      - OTA, boost amplifiers and CMFB run when high
@@ -1542,11 +1548,11 @@ barely conducts at 0.6 V at ss_cold_low, and moving the Miller capacitors to
 the outer nodes made the CM loop oscillate while ``en`` was low. The best
 variant gives, at the seven corners:
 
-==============  ==========  ===========  =========  ==========  ===========
+==============  ==========  ===========  =========  ===========  ===========
 corner          line move   DM UGF       DM PM      settle from  standby
                 (%)         (MHz)        (deg)      0 V, vdd     (uA)
                                                     (ns)
-==============  ==========  ===========  =========  ==========  ===========
+==============  ==========  ===========  =========  ===========  ===========
 tt              1.14        189.3        69.8       41.1, 25.8   277
 ss_cold_low     0.54        235.6        62.1       56.6, 39.3   266
 ss_hot_low      0.72        150.9        70.8       -, 45.4      255
@@ -1554,7 +1560,7 @@ ff_cold_high    1.76        248.7        68.5       40.0, 19.2   301
 ff_hot_high     1.99        159.5        72.0       54.9, 30.6   269
 sf_cold_low     0.71        240.9        67.1       46.7, 30.0   293
 fs_cold_low     0.68        220.4        65.3       -, 36.9      255
-==============  ==========  ===========  =========  ==========  ===========
+==============  ==========  ===========  =========  ===========  ===========
 
 It still misses the 1 % row at tt, ff_cold_high and ff_hot_high, and the
 5 ns boost row at six corners (17.5 to 41.3 ns). It is not in the design,
@@ -1601,3 +1607,48 @@ with both enables high rises to 254.5 to 300.7 uA (276.6 uA at tt), and the
 differential margin is 60.9 deg at sf_cold_low, the least of the seven
 corners.
 
+
+
+Loop rows over the vref range
+-----------------------------
+
+The specification sets every loop row at vref 0.6 V, and the signoff
+benches run there only. To see how far the rows hold across the port's
+range, we ran the runner on the schematic of ``ota`` with the bias cell
+(``python3 -m bostart.sim.runner dm_loop --corner C --at vref=V``, and
+``cm_loop`` the same way) at every corner with vref from 0.35 to 0.85 V in
+10 mV steps, 51 points per corner and bench, at commit 6fca70c. The inputs
+stay at 0.6 V common mode with 0.5 pF on each output.
+
+==============  =================  ============  =============  ============  ================  ============  ===========
+corner          DM gain under      least DM      DM PM under    least DM      CM PM under       least CM      least DM
+                60 dB (vref, V)    gain (dB)     60 deg (V)     PM (deg)      45 deg (V)        PM (deg)      UGF (MHz)
+==============  =================  ============  =============  ============  ================  ============  ===========
+tt              0.35 to 0.38       54.7 (0.35)   none           63.7 (0.35)   none              49.0 (0.85)   249 (0.85)
+ss_cold_low     0.80 to 0.85       39.2 (0.85)   none           60.4 (0.47)   none              47.2 (0.42)   306 (0.77)
+ss_hot_low      0.35 to 0.45,      22.2 (0.85)   none           65.4 (0.50)   none              50.6 (0.76)   198 (0.35)
+                0.71 to 0.85
+ff_cold_high    none               66.1 (0.48)   0.35 to 0.41   56.7 (0.35)   0.35 to 0.43      -30.2 (0.40)  313 (0.35)
+ff_hot_high     0.35 to 0.41       50.5 (0.35)   none           61.3 (0.41)   0.35 to 0.56      11.1 (0.54)   199 (0.35)
+sf_cold_low     0.80 to 0.85       36.1 (0.85)   none           60.8 (0.51)   0.39 to 0.40      44.7 (0.40)   319 (0.75)
+fs_cold_low     0.81 to 0.85       45.2 (0.85)   none           60.8 (0.48)   none              45.4 (0.35)   288 (0.77)
+==============  =================  ============  =============  ============  ================  ============  ===========
+
+The differential unity-gain frequency holds 150 MHz over the whole range.
+The gain misses 60 dB at the high end at the four 1.08 V corners, where the
+headroom row ``pmos_source_and_cascode`` at 0.8 V already fails, and at
+the low end at ss_hot_low and ff_hot_high, where the
+``nmos_cascode_and_sink`` row at 0.4 V fails, and at tt. The
+differential margin misses 60 deg only at ff_cold_high with low vref.
+
+The CM loop is the serious case. At ff_cold_high its margin is negative
+from 0.37 to 0.43 V, so the loop is unstable there, which is review case V6
+again. The wake bench at ff_cold_high with vref 0.40 V (``python3 -m
+bostart.sim.runner wake --corner ff_cold_high --at vref=0.4``, same commit)
+shows it: 100 to 120 ns after the first ``en`` edge the output common mode
+still swings 147 mV peak to peak at 86 MHz, and it does the same 40 to
+61 ns after the second edge. With vref 0.6 V the same run holds it within
+0.1 mV over both intervals. At ff_hot_high the margin stays under 45 deg
+from 0.35 to 0.56 V and falls to 11.1 deg at 0.54 V, then recovers to
+61.4 deg at 0.57 V and 62.5 deg at 0.60 V. The row's own point therefore
+sits only 40 mV above a badly damped region at that corner.

@@ -2,7 +2,7 @@
 
 bostart draws SG13G2 1.2 V analog layout as code. It is a Python library that places the IHP kit's SG13_dev PCells with KLayout and straps them with its own wires, vias and guard rings. On it we are building a fully differential folded-cascode OTA with a rail-to-rail CMFB, and the bias cell that feeds it, for duty-cycled switched-capacitor readouts (doc/ota.rst).
 
-Today the library core and its layout primitives are in place, each proven through DRC, LVS and RC extraction on its own test cells. The sizing layer is in place too: gm/ID tables of both devices at every corner, and a study that checks the rail-to-rail CMFB paper's gain and swing expressions against ngspice (doc/sizing.rst). The OTA core has a third sizing by code (design/sizes.json) and a schematic generated from it. It meets the static common-mode error budget and the three differential rows at every corner, since its PMOS cascodes shrank and its boost nodes got 250 fF each, and still misses several other budgets, the wake among them (doc/ota.rst). The bias cell that feeds it is sized by code too (doc/bias.rst) and drawn from its devices, and it passes DRC, LVS and RC extraction. The cell `ota` joins the two in the schematic. Four loop benches (dm_loop, cm_loop, swing, vref_sweep), the wake bench and the supply bench run on it at every corner, and bias_start starts the bias cell's layout twice from power-down, under signoff and on their own. The wake bench shows that the third sizing does not yet settle in 20 ns (doc/ota.rst, Wake bench). `ota_core` and the whole block are not drawn yet.
+Today the library core and its layout primitives are in place, each proven through DRC, LVS and RC extraction on its own test cells. The sizing layer is in place too: gm/ID tables of both devices at every corner, and a study that checks the rail-to-rail CMFB paper's gain and swing expressions against ngspice (doc/sizing.rst). The OTA core has a third sizing by code (design/sizes.json) and a schematic generated from it. It meets the static common-mode error budget and the three differential rows at every corner with vref at 0.6 V, since its PMOS cascodes shrank and its boost nodes got 250 fF each, and still misses several other budgets, the wake among them (doc/ota.rst). The bias cell that feeds it is sized by code too (doc/bias.rst) and drawn from its devices, and it passes DRC, LVS and RC extraction. The cell `ota` joins the two in the schematic. Four loop benches (dm_loop, cm_loop, swing, vref_sweep), the wake bench and the supply bench run on it at every corner, and bias_start starts the bias cell's layout twice from power-down, under signoff and on their own. The wake bench shows that the third sizing does not yet settle in 20 ns (doc/ota.rst, Wake bench). `ota_core` and the whole block are not drawn yet.
 
 ## Running it
 
