@@ -1608,7 +1608,6 @@ differential margin is 60.9 deg at sf_cold_low, the least of the seven
 corners.
 
 
-
 Loop rows over the vref range
 -----------------------------
 
@@ -1645,10 +1644,13 @@ The CM loop is the serious case. At ff_cold_high its margin is negative
 from 0.37 to 0.43 V, so the loop is unstable there, which is review case V6
 again. The wake bench at ff_cold_high with vref 0.40 V (``python3 -m
 bostart.sim.runner wake --corner ff_cold_high --at vref=0.4``, same commit)
-shows it: 100 to 120 ns after the first ``en`` edge the output common mode
-still swings 147 mV peak to peak at 86 MHz, and it does the same 40 to
-61 ns after the second edge. With vref 0.6 V the same run holds it within
-0.1 mV over both intervals. At ff_hot_high the margin stays under 45 deg
-from 0.35 to 0.56 V and falls to 11.1 deg at 0.54 V, then recovers to
-61.4 deg at 0.57 V and 62.5 deg at 0.60 V. The row's own point therefore
-sits only 40 mV above a badly damped region at that corner.
+shows it. We read the output common mode minus vref from the run's
+wake.data, its spread and its rising zero crossings. Between 100 and 120 ns
+after the first ``en`` edge it still swings 147 mV peak to peak at 86 MHz,
+and it does the same 40 to 61 ns after the second edge. With vref 0.6 V the
+same run holds it within 0.1 mV over both intervals.
+
+At ff_hot_high the CM margin stays under 45 deg from 0.35 to 0.56 V and
+falls to 11.1 deg at 0.54 V, then recovers to 61.4 deg at 0.57 V and
+62.5 deg at 0.60 V, so the row's own point sits only 40 mV above a vref at
+which the margin misses 45 deg.
